@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# run.py    run one bench deck in plain ngspice at one corner
+# ------------------------------------------------------------------------------
+"""Run a bench deck from benches/ at one corner of the locked limits file.
+
+The deck is run as signoff runs it: the corner's model sections, temperature
+and parameters go in a header, and the deck's own cell includes are kept.
+Mismatch sections are used when a seed is given.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nampadbuffer.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+
+SECTION_NAMES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner, seed=None, params=None):
+    process = corner["process"]
+    passive = SECTION_NAMES[process]
+    res = corner.get("res", passive)
+    cap = corner.get("cap", passive)
+    hbt = corner.get("hbt", passive)
+    suffix = "_mismatch" if seed is not None else ""
+    lines = [
+        f"* run at {process}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value}")
+    return lines
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        lines.append(f"osdi {OSDI}/{name}.osdi")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, corner, seed=None, params=None):
+    """Return the deck text with the corner header after its title line."""
+    text = Path(deck).read_text().splitlines()
+    body = []
+    for line in text[1:]:
+        if re.match(r"\s*\.lib\s", line, re.IGNORECASE):
+            continue
+        # params given on the command line override the deck's defaults
+        match = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if match and params and match.group(1) in params:
+            continue
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        body.append(line)
+    return "\n".join([text[0]] + header(corner, seed, params) + body) + "\n"
+
+
+def run(deck, corner_name, folder, seed=None, params=None, timeout=1800):
+    table = corners()
+    if corner_name not in table:
+        raise SystemExit(f"run: no corner {corner_name} in {LIMITS}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(compose(deck, table[corner_name], seed, params))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=timeout)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal", result.stdout + result.stderr,
+                                                 re.IGNORECASE | re.MULTILINE)
+    return result.stdout, bool(failed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt_3v30_27c")
+    parser.add_argument("--dir", required=True, help="run folder, one per worker")
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    args = parser.parse_args(argv)
+    params = dict(item.split("=", 1) for item in args.param)
+    output, failed = run(args.deck, args.corner, args.dir, args.seed, params)
+    for line in output.splitlines():
+        if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line):
+            print(line.strip())
+    if failed:
+        print(f"run: ngspice reported an error, see {args.dir}/run.log", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
