@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Leaf blocks are not included here: every deck includes them beside this file.
 
-.subckt nampadbuffer INP INN OUTP OUTN G4 VDD VSS
+.subckt nampadbuffer INP INN OUTP OUTN G4 VDD VSS rs_et=0
 
 * ESD bus estimate
 * A top-metal bus of about 300 um between the pad cells and the rail clamp.
@@ -11,8 +11,21 @@ Rbus_vdd VDD vdd_pad 0.5
 Rbus_vss VSS vss_pad 0.5
 
 * input pads
-Xpadp INP prot_p vdd_pad vss_pad esd_pad
-Xpadn INN prot_n vdd_pad vss_pad esd_pad
+* rs_et switches on the self-heating of the series resistors for the zap bench.
+Xpadp INP prot_p vdd_pad vss_pad esd_pad sw_et={rs_et}
+Xpadn INN prot_n vdd_pad vss_pad esd_pad sw_et={rs_et}
+
+* substrate estimate
+* The GCPMOS drain in its n-well is a vertical PNP that the MOS model lacks:
+* emitter at the drain's area and perimeter, collector at the n-well's.
+XQsubp vss_pad vdd_pad prot_p pnpMPA a=380p p=2076u ac=2600p pc=300u
+XQsubn vss_pad vdd_pad prot_n pnpMPA a=380p p=2076u ac=2600p pc=300u
+
+* pad wire load estimate
+XCwire_inp  INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
+XCwire_inn  INN    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
+XCwire_protp prot_p vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
+XCwire_protn prot_n vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
 
 * rail clamp
 Xclamp VDD VSS rail_clamp
@@ -20,7 +33,7 @@ Xclamp VDD VSS rail_clamp
 * buffer
 Xgain prot_p prot_n sum_p sum_n OUTP OUTN G4 VDD VSS gain_net
 Xota  sum_p sum_n OUTP OUTN cmc vbp vbpc vbn vbnc VDD VSS fd_ota
-Xcmfb OUTP OUTN vocm cmc vbp vbpc vbn vbnc VDD VSS cmfb
+Xcmfb OUTP OUTN vocm cmc vbp VDD VSS cmfb
 Xbias vbp vbpc vbn vbnc vocm VDD VSS bias
 
 .ends nampadbuffer

@@ -17,6 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nampadbuffer.limits.toml"
+CONFIG = ROOT / "signoff" / "nampadbuffer.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
@@ -28,6 +29,16 @@ def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     return {corner["name"]: corner for corner in table["corner"]}
+
+
+def bench(name):
+    """Return the deck and post command of a bench of the sign-off configuration."""
+    with open(CONFIG, "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table.get("bench", []):
+        if entry["name"] == name:
+            return ROOT / entry["deck"], entry.get("post")
+    raise SystemExit(f"run: no bench {name} in {CONFIG}")
 
 
 def header(corner, seed=None, params=None):
@@ -79,33 +90,60 @@ def compose(deck, corner, seed=None, params=None):
     return "\n".join([text[0]] + header(corner, seed, params) + body) + "\n"
 
 
-def run(deck, corner_name, folder, seed=None, params=None, timeout=1800):
+def run(deck, corner_name, folder, seed=None, params=None, timeout=1800, passives=None,
+        vdd=None, temp=None, post=None):
     table = corners()
     if corner_name not in table:
         raise SystemExit(f"run: no corner {corner_name} in {LIMITS}")
+    corner = dict(table[corner_name])
+
+    # crossed corners: passives against transistors
+    if passives:
+        corner.update(res=passives, cap=passives, hbt=passives)
+    if vdd is not None:
+        corner["vdd"] = vdd
+    if temp is not None:
+        corner["temp"] = temp
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(compose(deck, table[corner_name], seed, params))
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name)
+    (folder / "run.sp").write_text(compose(deck, corner, seed, params))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_CORNER=corner_name,
+               SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
+               SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_SEED=str(seed if seed is not None else 1))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=timeout)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"^\s*Error|fatal", result.stdout + result.stderr,
                                                  re.IGNORECASE | re.MULTILINE)
-    return result.stdout, bool(failed)
+    output = result.stdout
+
+    # post script, as sign-off runs it
+    if post and not failed:
+        script = subprocess.run(post, shell=True, cwd=ROOT, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+        (folder / "post.log").write_text(script.stdout + script.stderr)
+        output += script.stdout
+        failed = script.returncode != 0
+    return output, bool(failed)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
+    parser.add_argument("deck", help="deck file, or the name of a bench of the configuration")
     parser.add_argument("--corner", default="tt_3v30_27c")
     parser.add_argument("--dir", required=True, help="run folder, one per worker")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--passives", choices=["typ", "wcs", "bcs"],
+                        help="resistor, capacitor and HBT section in place of the corner's")
+    parser.add_argument("--vdd", help="supply in place of the corner's")
+    parser.add_argument("--temp", help="temperature in place of the corner's")
     args = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in args.param)
-    output, failed = run(args.deck, args.corner, args.dir, args.seed, params)
+    deck, post = (args.deck, None) if Path(args.deck).is_file() else bench(args.deck)
+    output, failed = run(deck, args.corner, args.dir, args.seed, params,
+                         passives=args.passives, vdd=args.vdd, temp=args.temp, post=post)
     for line in output.splitlines():
         if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line):
             print(line.strip())

@@ -1,0 +1,116 @@
+human-body-model zap into one pad
+* ------------------------------------------------------------------------------
+* hbm.sp    2 kV class zap into INP or INN, VDD floating
+* ------------------------------------------------------------------------------
+
+.include cells/esd_pad.spice
+.include cells/rail_clamp.spice
+.include cells/gain_net.spice
+.include cells/fd_ota.spice
+.include cells/cmfb.spice
+.include cells/bias.spice
+.include cells/nampadbuffer.spice
+
+.param kv=2
+.param pad=1
+.csparam zap_pad={pad}
+
+* VDD floats during a zap, so the corner supply is never applied. It is kept
+* only as a parameter so that every corner runs this deck unchanged.
+.param vdd=3.3
+.param supply_unused={vdd}
+
+* tester
+* A step into the uncharged 100 pF equals the charged capacitor of the model.
+* The resistor toward the pad that is not zapped is left at 1 TOhm.
+Vzap    charge 0    pwl(0 0 1n {kv*1000})
+Czap    charge store 100p
+Lzap    store  coil  7.5u
+Rzap_p  coil   INP  {pad == 1 ? 1.5k : 1e12}
+Rzap_n  coil   INN  {pad == 2 ? 1.5k : 1e12}
+
+* chip
+Xdut    INP INN OUTP OUTN G4 VDD 0 nampadbuffer rs_et=1
+RG4     G4   0    10k
+COUTP   OUTP 0    5p
+COUTN   OUTN 0    5p
+
+.options method=gear reltol=1e-4
+.save v(VDD) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
++ v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.drive1) v(xdut.xclamp.drive2)
++ v(xdut.xclamp.gate) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
+.tran 1n 4u 0 2n
+
+.control
+run
+if zap_pad <> 1 and zap_pad <> 2
+  echo "hbm: pad must be 1 or 2"
+  quit 1
+end
+
+* supply, gate and pad peaks
+let vddvss = vecmax(abs(v(VDD)))
+let vddvss_pad = vecmax(abs(v(xdut.vdd_pad) - v(xdut.vss_pad)))
+if vddvss_pad > vddvss
+  let vddvss = vddvss_pad
+end
+let gate = vecmax(abs(v(xdut.sum_p)))
+let gate_n = vecmax(abs(v(xdut.sum_n)))
+if gate_n > gate
+  let gate = gate_n
+end
+let prot = vecmax(abs(v(xdut.prot_p)))
+let prot_n = vecmax(abs(v(xdut.prot_n)))
+if prot_n > prot
+  let prot = prot_n
+end
+
+* drain-source peaks
+* The core supply is included, because it bounds every buffer device.
+let vds = vddvss
+let span = vecmax(abs(v(xdut.prot_p) - v(xdut.vss_pad)))
+if span > vds
+  let vds = span
+end
+let span = vecmax(abs(v(xdut.prot_n) - v(xdut.vss_pad)))
+if span > vds
+  let vds = span
+end
+let span = vecmax(abs(v(xdut.prot_p) - v(xdut.vdd_pad)))
+if span > vds
+  let vds = span
+end
+let span = vecmax(abs(v(xdut.prot_n) - v(xdut.vdd_pad)))
+if span > vds
+  let vds = span
+end
+let span = vecmax(abs(v(xdut.vdd_pad) - v(xdut.vss_pad)))
+if span > vds
+  let vds = span
+end
+foreach node xdut.xclamp.drive1 xdut.xclamp.drive2 xdut.xclamp.gate
+  let span = vecmax(abs(v($node)))
+  if span > vds
+    let vds = span
+  end
+  let span = vecmax(abs(v(VDD) - v($node)))
+  if span > vds
+    let vds = span
+  end
+end
+
+* series resistor heating
+if zap_pad = 1
+  let rise = vecmax(v(xdut.xpadp.xrs.dt))
+else
+  let rise = vecmax(v(xdut.xpadn.xrs.dt))
+end
+
+echo "vddvss_peak_v = $&vddvss"
+echo "gate_peak_v = $&gate"
+echo "vprot_peak_v = $&prot"
+echo "vds_peak_v = $&vds"
+echo "rs_temp_rise_k = $&rise"
+.endc
+
+.end

@@ -1,0 +1,194 @@
+stab: differential and common-mode loop gain by double injection
+* ------------------------------------------------------------------------------
+* stab.sp    loop gain of the buffer, both loops and ranges
+* ------------------------------------------------------------------------------
+
+.include cells/esd_pad.spice
+.include cells/rail_clamp.spice
+.include cells/gain_net.spice
+.include cells/fd_ota.spice
+.include cells/cmfb.spice
+.include cells/bias.spice
+
+.param vdd=3.3
+.param range4=0
+
+* ------------------------------------------------------------------------------
+* Supply and sources
+* ------------------------------------------------------------------------------
+Vsupply VDD   0 {vdd}
+Vground VSS   0 0
+VG4     G4    0 {range4*vdd}
+Vsrc_p  src_p 0 1.65
+Vsrc_n  src_n 0 1.65
+Rsrc_p  src_p INP 1k
+Rsrc_n  src_n INN 1k
+Cload_p OUTP  0 5p
+Cload_n OUTN  0 5p
+
+* ------------------------------------------------------------------------------
+* Buffer, as in the top level
+* ------------------------------------------------------------------------------
+* The OTA drives ota_p and ota_n, and the loops are broken between them and
+* OUTP, OUTN, where the loads, the feedback network and the sense resistors sit.
+Rbus_vdd VDD vdd_pad 0.5
+Rbus_vss VSS vss_pad 0.5
+Xpadp INP prot_p vdd_pad vss_pad esd_pad
+Xpadn INN prot_n vdd_pad vss_pad esd_pad
+Xclamp VDD VSS rail_clamp
+Xgain prot_p prot_n sum_p sum_n OUTP OUTN G4 VDD VSS gain_net
+Xota  sum_p sum_n ota_p ota_n cmc vbp vbpc vbn vbnc VDD VSS fd_ota
+Xcmfb OUTP OUTN vocm cmc vbp VDD VSS cmfb
+Xbias vbp vbpc vbn vbnc vocm VDD VSS bias
+
+* injection
+Vinj_p OUTP ota_p dc 0 ac 0
+Vinj_n OUTN ota_n dc 0 ac 0
+Iinj_p VSS  OUTP  dc 0 ac 0
+Iinj_n VSS  OUTN  dc 0 ac 0
+
+.options method=gear reltol=1e-4
+
+.control
+set worst_dm = 999
+set worst_cm = 999
+
+foreach range 0 1
+  alterparam range4 = $range
+  reset
+  if $range = 0
+    set gain = g1
+  else
+    set gain = g4
+  end
+
+  * headroom of the OTA in gain 4
+  * Vds above the model's saturation voltage, for the tail, the sinks and
+  * both cascodes at the input common mode of gain 4.
+  if $range = 1
+    op
+    let headroom = 999
+    foreach device xmtail xmcasp_n xmcasp_p xmsrc_n xmsrc_p
+      let margin = abs(@n.xota.{$device}.nsg13_hv_pmos[vds]) - @n.xota.{$device}.nsg13_hv_pmos[vdss]
+      if margin < headroom
+        let headroom = margin
+      end
+    end
+    foreach device xmsink_n xmsink_p xmtrim_n xmtrim_p xmcasn_n xmcasn_p
+      let margin = @n.xota.{$device}.nsg13_hv_nmos[vds] - @n.xota.{$device}.nsg13_hv_nmos[vdss]
+      if margin < headroom
+        let headroom = margin
+      end
+    end
+    let input_cm = v(sum_p)
+    echo "ota_input_cm_v = $&input_cm"
+    echo "headroom_v = $&headroom"
+  end
+
+  foreach loop_index 0 1
+    if $loop_index = 0
+      set mode = dm
+      set phase = 180
+    else
+      set mode = cm
+      set phase = 0
+    end
+
+    * voltage injection
+    alter vinj_p acmag = 1
+    alter vinj_n acmag = 1
+    alter vinj_n acphase = $phase
+    alter iinj_p acmag = 0
+    alter iinj_n acmag = 0
+    ac dec 40 10 1g
+    if $loop_index = 0
+      let forward  = v(outp) - v(outn)
+      let returned = v(ota_p) - v(ota_n)
+    else
+      let forward  = v(outp) + v(outn)
+      let returned = v(ota_p) + v(ota_n)
+    end
+    let tv = -returned/forward
+    set voltage_plot = $curplot
+
+    * current injection
+    alter vinj_p acmag = 0
+    alter vinj_n acmag = 0
+    alter iinj_p acmag = 1
+    alter iinj_n acmag = 1
+    alter iinj_n acphase = $phase
+    ac dec 40 10 1g
+    if $loop_index = 0
+      let returned = -i(vinj_p) + i(vinj_n)
+      let forward  = returned + 2
+    else
+      let returned = -i(vinj_p) - i(vinj_n)
+      let forward  = returned + 2
+    end
+    let ti = -returned/forward
+
+    * Middlebrook combination
+    let tv = {$voltage_plot}.tv
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    let f = real(frequency)
+    let points = length(f)
+
+    * crossover and phase margin
+    let crossing = -1
+    let margin = -999
+    let k = 0
+    while k < points - 1
+      if loop_db[k] >= 0 and loop_db[k+1] < 0
+        let frac = loop_db[k]/(loop_db[k] - loop_db[k+1])
+        let crossing = exp(ln(f[k]) + frac*(ln(f[k+1]) - ln(f[k])))
+        let margin = 180 + loop_deg[k] + frac*(loop_deg[k+1] - loop_deg[k])
+        break
+      end
+      let k = k + 1
+    end
+
+    * loop gain at 20 kHz
+    let gain_20k = -999
+    let k = 0
+    while k < points - 1
+      if f[k] <= 20e3 and f[k+1] > 20e3
+        let frac = (ln(20e3) - ln(f[k]))/(ln(f[k+1]) - ln(f[k]))
+        let gain_20k = loop_db[k] + frac*(loop_db[k+1] - loop_db[k])
+        break
+      end
+      let k = k + 1
+    end
+
+    * A loop without a crossover, or one that starts in positive feedback,
+    * reports a margin of -999 so that the row fails.
+    if crossing < 0
+      let margin = -999
+    end
+    if loop_deg[0] > 90 or loop_deg[0] < -90
+      let margin = -999
+    end
+    echo "lg_{$mode}_{$gain}_20k_db = $&gain_20k"
+    let crossing_mhz = crossing/1e6
+    echo "ugf_{$mode}_{$gain}_mhz = $&crossing_mhz"
+    echo "pm_{$mode}_{$gain}_deg = $&margin"
+    if $loop_index = 0
+      let worst = $worst_dm
+      if margin < worst
+        set worst_dm = "$&margin"
+      end
+    else
+      let worst = $worst_cm
+      if margin < worst
+        set worst_cm = "$&margin"
+      end
+    end
+  end
+end
+
+echo "pm_dm_deg = $worst_dm"
+echo "pm_cm_deg = $worst_cm"
+.endc
+
+.end
