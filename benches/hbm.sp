@@ -38,13 +38,18 @@ COUTN   OUTN 0    5p
 .options method=gear reltol=1e-4
 .save v(VDD) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
 + v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.drive1) v(xdut.xclamp.drive2)
-+ v(xdut.xclamp.gate) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
++ v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
++ v(xdut.xpadn.gate_n) v(xdut.xpadn.gate_p) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
 .tran 1n 4u 0 2n
 
 .control
 run
 if zap_pad <> 1 and zap_pad <> 2
   echo "hbm: pad must be 1 or 2"
+  quit 1
+end
+if time[length(time) - 1] < 3.999u
+  echo "hbm: transient stopped early"
   quit 1
 end
 
@@ -68,25 +73,17 @@ end
 * drain-source peaks
 * The core supply is included, because it bounds every buffer device.
 let vds = vddvss
-let span = vecmax(abs(v(xdut.prot_p) - v(xdut.vss_pad)))
-if span > vds
-  let vds = span
+foreach node xdut.prot_p xdut.prot_n xdut.xpadp.gate_n xdut.xpadn.gate_n xdut.vdd_pad
+  let span = vecmax(abs(v($node) - v(xdut.vss_pad)))
+  if span > vds
+    let vds = span
+  end
 end
-let span = vecmax(abs(v(xdut.prot_n) - v(xdut.vss_pad)))
-if span > vds
-  let vds = span
-end
-let span = vecmax(abs(v(xdut.prot_p) - v(xdut.vdd_pad)))
-if span > vds
-  let vds = span
-end
-let span = vecmax(abs(v(xdut.prot_n) - v(xdut.vdd_pad)))
-if span > vds
-  let vds = span
-end
-let span = vecmax(abs(v(xdut.vdd_pad) - v(xdut.vss_pad)))
-if span > vds
-  let vds = span
+foreach node xdut.prot_p xdut.prot_n xdut.xpadp.gate_p xdut.xpadn.gate_p
+  let span = vecmax(abs(v($node) - v(xdut.vdd_pad)))
+  if span > vds
+    let vds = span
+  end
 end
 foreach node xdut.xclamp.drive1 xdut.xclamp.drive2 xdut.xclamp.gate
   let span = vecmax(abs(v($node)))

@@ -19,6 +19,11 @@ Xclamp vdd 0 rail_clamp
 
 .control
 run
+if time[length(time) - 1] < 49.999u
+  echo "leak: transient stopped early"
+  quit 1
+end
+
 let leak = -1
 meas tran leak avg i(vsup) from=40u to=50u
 if leak = -1

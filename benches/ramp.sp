@@ -17,6 +17,11 @@ Xclamp vdd 0 rail_clamp
 
 .control
 run
+if time[length(time) - 1] < 19.999u
+  echo "ramp: transient stopped early"
+  quit 1
+end
+
 let iclamp = -i(vsup)
 let peak = -1
 meas tran peak max iclamp from=0 to=20u

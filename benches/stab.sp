@@ -31,6 +31,8 @@ Cload_n OUTN  0 5p
 * ------------------------------------------------------------------------------
 * The OTA drives ota_p and ota_n, and the loops are broken between them and
 * OUTP, OUTN, where the loads, the feedback network and the sense resistors sit.
+* The top level's wire and substrate estimates are left out, because they are
+* small beside the pad cells' own capacitance and the PNP stays off in use.
 Rbus_vdd VDD vdd_pad 0.5
 Rbus_vss VSS vss_pad 0.5
 Xpadp INP prot_p vdd_pad vss_pad esd_pad
@@ -161,8 +163,7 @@ foreach range 0 1
       let k = k + 1
     end
 
-    * A loop without a crossover, or one that starts in positive feedback,
-    * reports a margin of -999 so that the row fails.
+    * no crossover, or positive feedback at low frequency
     if crossing < 0
       let margin = -999
     end
@@ -173,6 +174,7 @@ foreach range 0 1
     let crossing_mhz = crossing/1e6
     echo "ugf_{$mode}_{$gain}_mhz = $&crossing_mhz"
     echo "pm_{$mode}_{$gain}_deg = $&margin"
+
     if $loop_index = 0
       let worst = $worst_dm
       if margin < worst
@@ -184,6 +186,9 @@ foreach range 0 1
         set worst_cm = "$&margin"
       end
     end
+
+    * A failed analysis then leaves no plot behind, so its figures read -999.
+    destroy all
   end
 end
 

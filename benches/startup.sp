@@ -53,6 +53,8 @@ tran $&step_max $&stop 0 $&step_max uic
 
 let core = @n.xdut.xbias.xmcore_n1.nsg13_hv_nmos[ids]
 let common = (v(outp) + v(outn))/2
+let core_final   = -1
+let common_final = -1
 meas tran core_final avg core from=$&mean_from to=$&stop
 meas tran common_final avg common from=$&mean_from to=$&stop
 
@@ -74,8 +76,8 @@ if settle_us < 0
   let settle_us = 0
 end
 
-* A core that never starts sits outside the band to the end.
-if core_final < 1e-6
+* A core or an output that never starts, or a failed measure, reads 999.
+if core_final < 1e-6 or common_final < 0.5
   let settle_us = 999
 end
 let core_final_ua = core_final*1e6

@@ -11,19 +11,18 @@ Rbus_vdd VDD vdd_pad 0.5
 Rbus_vss VSS vss_pad 0.5
 
 * input pads
-* rs_et switches on the self-heating of the series resistors for the zap bench.
 Xpadp INP prot_p vdd_pad vss_pad esd_pad sw_et={rs_et}
 Xpadn INN prot_n vdd_pad vss_pad esd_pad sw_et={rs_et}
 
 * substrate estimate
 * The GCPMOS drain in its n-well is a vertical PNP that the MOS model lacks:
 * emitter at the drain's area and perimeter, collector at the n-well's.
-XQsubp vss_pad vdd_pad prot_p pnpMPA a=380p p=2076u ac=2600p pc=300u
-XQsubn vss_pad vdd_pad prot_n pnpMPA a=380p p=2076u ac=2600p pc=300u
+XQsubp vss_pad vdd_pad prot_p pnpMPA a=380p p=2076u ac=2600p pc=380u
+XQsubn vss_pad vdd_pad prot_n pnpMPA a=380p p=2076u ac=2600p pc=380u
 
 * pad wire load estimate
-XCwire_inp  INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
-XCwire_inn  INN    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
+XCwire_inp   INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
+XCwire_inn   INN    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
 XCwire_protp prot_p vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
 XCwire_protn prot_n vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
 

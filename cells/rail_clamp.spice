@@ -5,18 +5,20 @@
 .subckt rail_clamp VDD VSS
 
 * transient detector
-XRdet  VDD   detect VSS rppd         w=1u    l=84.5u b=9     $ 220 kOhm: 1.1 us with Cdet
-XCdet  detect VSS       cap_cmim     w=57.7u l=57.7u         $ 5 pF
+XRdet   VDD    detect VSS rppd         w=1u    l=84.5u b=9    $ 220 kOhm: 1.1 us with Cdet
+XCdet   detect VSS        cap_cmim     w=57.7u l=57.7u        $ 5 pF
 
 * driver chain
-XMp1   drive1 detect VDD VDD sg13_hv_pmos w=4u    l=0.5u ng=1
-XMn1   drive1 detect VSS VSS sg13_hv_nmos w=40u   l=0.6u ng=4
-XMp2   drive2 drive1 VDD VDD sg13_hv_pmos w=24u   l=0.5u ng=2
-XMn2   drive2 drive1 VSS VSS sg13_hv_nmos w=48u   l=0.6u ng=4
-XMp3   gate   drive2 VDD VDD sg13_hv_pmos w=320u  l=0.5u ng=32 $ clamp gate of 13 pF up in 2 ns
-XMn3   gate   drive2 VSS VSS sg13_hv_nmos w=80u   l=0.6u ng=8
+* The first inverter trips at 0.26 to 0.30 VDD, so on a 10 us supply ramp the
+* clamp lets go before the chain can drive it (ff devices with slow passives).
+XMp1    drive1 detect VDD VDD sg13_hv_pmos w=4u    l=0.5u ng=1
+XMn1    drive1 detect VSS VSS sg13_hv_nmos w=40u   l=0.6u ng=4  $ 40 um: 7 uA on that ramp, 17 mA at 24 um
+XMp2    drive2 drive1 VDD VDD sg13_hv_pmos w=24u   l=0.5u ng=2
+XMn2    drive2 drive1 VSS VSS sg13_hv_nmos w=48u   l=0.6u ng=4
+XMp3    gate   drive2 VDD VDD sg13_hv_pmos w=320u  l=0.5u ng=32 $ clamp gate of 13 pF up in 2 ns
+XMn3    gate   drive2 VSS VSS sg13_hv_nmos w=80u   l=0.6u ng=8
 
 * clamp
-XMclamp VDD  gate   VSS VSS sg13_hv_nmos w=3500u l=0.6u ng=350 $ 3.5 mm: 11 nA at ff 3.6 V 85 C
+XMclamp VDD    gate   VSS VSS sg13_hv_nmos w=3500u l=0.6u ng=350 $ 3.5 mm: 11 nA at ff 3.6 V 85 C
 
 .ends rail_clamp

@@ -185,11 +185,10 @@ def thd(time, value, freq, order=10):
     samples = round(per_period)
     if abs(per_period - samples) > 1e-6 * per_period:
         raise MeasError(f"step {step:.4g} s does not divide the period of {freq:.6g} Hz")
-    span = (len(time) - 1) / samples
-    periods = round(span)
-    if periods < 1 or abs(span - periods) > 0.01:
-        raise MeasError(f"record spans {span:.3f} periods, not a whole number "
-                        "(truncated run?)")
+    periods, rest = divmod(len(time) - 1, samples)
+    if periods < 1 or rest:
+        raise MeasError(f"record spans {(len(time) - 1) / samples:.3f} periods, "
+                        "not a whole number (truncated run?)")
     if order < 2:
         raise MeasError("harmonic order below 2")
     if order * periods >= periods * samples / 2:

@@ -41,7 +41,7 @@ def bench(name):
     raise SystemExit(f"run: no bench {name} in {CONFIG}")
 
 
-def header(corner, seed=None, params=None):
+def header(corner, seed=None):
     process = corner["process"]
     passive = SECTION_NAMES[process]
     res = corner.get("res", passive)
@@ -58,10 +58,7 @@ def header(corner, seed=None, params=None):
         f".lib {MODELS}/cornerDIO.lib dio_{process}",
         f".option seed={seed if seed is not None else 1}",
         f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
     ]
-    for name, value in (params or {}).items():
-        lines.append(f".param {name}={value}")
     return lines
 
 
@@ -74,20 +71,19 @@ def spiceinit():
 
 
 def compose(deck, corner, seed=None, params=None):
-    """Return the deck text with the corner header after its title line."""
+    """Return the deck with the corner header after its title line.
+
+    The supply and the given parameters go last, before .end, where they
+    override the deck's own defaults as they do under sign-off.
+    """
     text = Path(deck).read_text().splitlines()
-    body = []
-    for line in text[1:]:
-        if re.match(r"\s*\.lib\s", line, re.IGNORECASE):
-            continue
-        # params given on the command line override the deck's defaults
-        match = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
-        if match and params and match.group(1) in params:
-            continue
-        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
-            continue
-        body.append(line)
-    return "\n".join([text[0]] + header(corner, seed, params) + body) + "\n"
+    lines = header(corner, seed)
+    body = [line for line in text[1:] if not re.match(r"\s*\.lib\s", line, re.IGNORECASE)]
+    overrides = [f".param vdd={corner['vdd']}"]
+    overrides += [f".param {name}={value}" for name, value in (params or {}).items()]
+    ends = [index for index, line in enumerate(body) if re.match(r"\s*\.end\s*$", line, re.IGNORECASE)]
+    cut = ends[-1] if ends else len(body)
+    return "\n".join([text[0]] + lines + body[:cut] + overrides + body[cut:]) + "\n"
 
 
 def run(deck, corner_name, folder, seed=None, params=None, timeout=1800, passives=None,

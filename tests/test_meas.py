@@ -69,8 +69,9 @@ def test_order_limits_the_sum():
 
 def test_truncated_record_fails():
     time, value = sine_record({3: -60.0})
-    with pytest.raises(meas.MeasError, match="whole number"):
-        meas.thd(time[:-300], value[:-300], FREQ)
+    for cut in (1, 300):
+        with pytest.raises(meas.MeasError, match="whole number"):
+            meas.thd(time[:-cut], value[:-cut], FREQ)
 
 
 def test_step_that_misses_the_period_fails():
