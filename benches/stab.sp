@@ -31,8 +31,8 @@ Cload_n OUTN  0 5p
 * ------------------------------------------------------------------------------
 * The OTA drives ota_p and ota_n, and the loops are broken between them and
 * OUTP, OUTN, where the loads, the feedback network and the sense resistors sit.
-* The top level's wire and substrate estimates are left out, because they are
-* small beside the pad cells' own capacitance and the PNP stays off in use.
+* The pad wire and substrate estimates are left out, because they are small
+* beside the pad cells' own capacitance and the PNP stays off in use.
 Rbus_vdd VDD vdd_pad 0.5
 Rbus_vss VSS vss_pad 0.5
 Xpadp INP prot_p vdd_pad vss_pad esd_pad
@@ -42,6 +42,10 @@ Xgain prot_p prot_n sum_p sum_n OUTP OUTN G4 VDD VSS gain_net
 Xota  sum_p sum_n ota_p ota_n cmc vbp vbpc vbn vbnc VDD VSS fd_ota
 Xcmfb OUTP OUTN vocm cmc vbp VDD VSS cmfb
 Xbias vbp vbpc vbn vbnc vocm VDD VSS bias
+XCwire_sump sum_p VSS cap_cmim w=5.8u l=5.8u
+XCwire_sumn sum_n VSS cap_cmim w=5.8u l=5.8u
+XCwire_outp OUTP  VSS cap_cmim w=10u  l=10u
+XCwire_outn OUTN  VSS cap_cmim w=10u  l=10u
 
 * injection
 Vinj_p OUTP ota_p dc 0 ac 0

@@ -35,4 +35,10 @@ Xota  sum_p sum_n OUTP OUTN cmc vbp vbpc vbn vbnc VDD VSS fd_ota
 Xcmfb OUTP OUTN vocm cmc vbp VDD VSS cmfb
 Xbias vbp vbpc vbn vbnc vocm VDD VSS bias
 
+* buffer wire load estimate
+XCwire_sump sum_p VSS cap_cmim w=5.8u l=5.8u  $ 50 fF: summing node beside the OTA
+XCwire_sumn sum_n VSS cap_cmim w=5.8u l=5.8u  $ 50 fF
+XCwire_outp OUTP  VSS cap_cmim w=10u  l=10u   $ 150 fF: output route to the cell edge
+XCwire_outn OUTN  VSS cap_cmim w=10u  l=10u   $ 150 fF
+
 .ends nampadbuffer
