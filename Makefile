@@ -10,7 +10,7 @@ RANGE  ?= 1
 
 RUN = $(PYTHON) -m nampad.run
 
-.PHONY: setup typ hbm thd test signoff clean
+.PHONY: setup typ hbm thd crossings test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -34,6 +34,10 @@ hbm: setup
 thd: setup
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
 	$(RUN) thd_g$(RANGE) --corner $(CORNER) --dir $(BUILD)/thd/g$(RANGE)
+
+# crossed corners, outside sign-off; rewrites doc/crossings.rst
+crossings: setup
+	$(PYTHON) -m nampad.crossings --dir $(BUILD)/crossings
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
