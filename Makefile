@@ -10,7 +10,7 @@ RANGE  ?= 1
 
 RUN = $(PYTHON) -m nampad.run
 
-.PHONY: setup typ hbm thd crossings test signoff clean
+.PHONY: setup typ hbm thd crossings plots test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -38,6 +38,10 @@ thd: setup
 # crossed corners, outside sign-off; rewrites doc/crossings.rst
 crossings: setup
 	$(PYTHON) -m nampad.crossings --dir $(BUILD)/crossings
+
+# datasheet plots at typical; rewrites doc/img
+plots: setup
+	$(PYTHON) -m nampad.plots --dir $(BUILD)/plots
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

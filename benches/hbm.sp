@@ -103,6 +103,11 @@ else
   let rise = vecmax(v(xdut.xpadn.xrs.dt))
 end
 
+* waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata hbm_wave.dat v(xdut.prot_p) v(xdut.prot_n) v(VDD) v(xdut.sum_p) v(xdut.sum_n)
+
 echo "vddvss_peak_v = $&vddvss"
 echo "gate_peak_v = $&gate"
 echo "vprot_peak_v = $&prot"
