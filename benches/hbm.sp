@@ -1,6 +1,6 @@
 human-body-model zap into one pad
 * ------------------------------------------------------------------------------
-* hbm.sp    2 kV class zap into INP or INN, VDD floating
+* hbm.sp    HBM zap into INP or INN, one rail floating
 * ------------------------------------------------------------------------------
 
 .include cells/esd_pad.spice
@@ -13,34 +13,40 @@ human-body-model zap into one pad
 
 .param kv=2
 .param pad=1
+.param to_vdd=0
 .csparam zap_pad={pad}
 
-* VDD floats during a zap, so the corner supply is never applied. It is kept
+* The zap returns through VSS with VDD floating, or through VDD with VSS
+* floating when to_vdd is 1. The corner supply is never applied; it is kept
 * only as a parameter so that every corner runs this deck unchanged.
 .param vdd=3.3
 .param supply_unused={vdd}
 
 * tester
 * A step into the uncharged 100 pF equals the charged capacitor of the model.
-* The resistor toward the pad that is not zapped is left at 1 TOhm.
+* A floating pin is left at 1 TOhm.
 Vzap    charge 0    pwl(0 0 1n {kv*1000})
 Czap    charge store 100p
 Lzap    store  coil  7.5u
 Rzap_p  coil   INP  {pad == 1 ? 1.5k : 1e12}
 Rzap_n  coil   INN  {pad == 2 ? 1.5k : 1e12}
+Rret_ss VSS    0    {to_vdd == 1 ? 1e12 : 1m}
+Rret_dd VDD    0    {to_vdd == 1 ? 1m : 1e12}
 
 * chip
-Xdut    INP INN OUTP OUTN G4 VDD 0 nampadbuffer rs_et=1
-RG4     G4   0    10k
-COUTP   OUTP 0    5p
-COUTN   OUTN 0    5p
+Xdut    INP INN OUTP OUTN G4 VDD VSS nampadbuffer rs_et=1
+RG4     G4   VSS  10k
+COUTP   OUTP VSS  5p
+COUTN   OUTN VSS  5p
 
 .options method=gear reltol=1e-4
-.save v(VDD) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
-+ v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.drive1) v(xdut.xclamp.drive2)
-+ v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
+.save v(VDD) v(VSS) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
++ v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.detect) v(xdut.xclamp.drive1)
++ v(xdut.xclamp.drive2) v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
 + v(xdut.xpadn.gate_n) v(xdut.xpadn.gate_p) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
-.tran 1n 4u 0 2n
+* The first time step follows the 0.1 ns print step. With 1 ns the substrate
+* PNP stalled at 10 ps (ff devices, slow HBT section, -40 C).
+.tran 0.1n 4u 0 2n
 
 .control
 run
@@ -54,18 +60,18 @@ if time[length(time) - 1] < 3.999u
 end
 
 * supply, gate and pad peaks
-let vddvss = vecmax(abs(v(VDD)))
+let vddvss = vecmax(abs(v(VDD) - v(VSS)))
 let vddvss_pad = vecmax(abs(v(xdut.vdd_pad) - v(xdut.vss_pad)))
 if vddvss_pad > vddvss
   let vddvss = vddvss_pad
 end
-let gate = vecmax(abs(v(xdut.sum_p)))
-let gate_n = vecmax(abs(v(xdut.sum_n)))
+let gate = vecmax(abs(v(xdut.sum_p) - v(VSS)))
+let gate_n = vecmax(abs(v(xdut.sum_n) - v(VSS)))
 if gate_n > gate
   let gate = gate_n
 end
-let prot = vecmax(abs(v(xdut.prot_p)))
-let prot_n = vecmax(abs(v(xdut.prot_n)))
+let prot = vecmax(abs(v(xdut.prot_p) - v(VSS)))
+let prot_n = vecmax(abs(v(xdut.prot_n) - v(VSS)))
 if prot_n > prot
   let prot = prot_n
 end
@@ -86,13 +92,38 @@ foreach node xdut.prot_p xdut.prot_n xdut.xpadp.gate_p xdut.xpadn.gate_p
   end
 end
 foreach node xdut.xclamp.drive1 xdut.xclamp.drive2 xdut.xclamp.gate
-  let span = vecmax(abs(v($node)))
+  let span = vecmax(abs(v($node) - v(VSS)))
   if span > vds
     let vds = span
   end
   let span = vecmax(abs(v(VDD) - v($node)))
   if span > vds
     let vds = span
+  end
+end
+
+* gate-source peaks of the pad and clamp devices
+let vgs = vecmax(abs(v(xdut.xpadp.gate_n) - v(xdut.vss_pad)))
+foreach node xdut.xpadn.gate_n
+  let span = vecmax(abs(v($node) - v(xdut.vss_pad)))
+  if span > vgs
+    let vgs = span
+  end
+end
+foreach node xdut.xpadp.gate_p xdut.xpadn.gate_p
+  let span = vecmax(abs(v($node) - v(xdut.vdd_pad)))
+  if span > vgs
+    let vgs = span
+  end
+end
+foreach node xdut.xclamp.detect xdut.xclamp.drive1 xdut.xclamp.drive2 xdut.xclamp.gate
+  let span = vecmax(abs(v($node) - v(VSS)))
+  if span > vgs
+    let vgs = span
+  end
+  let span = vecmax(abs(v(VDD) - v($node)))
+  if span > vgs
+    let vgs = span
   end
 end
 
@@ -106,12 +137,13 @@ end
 * waveforms for the datasheet plot
 set wr_singlescale
 set wr_vecnames
-wrdata hbm_wave.dat v(xdut.prot_p) v(xdut.prot_n) v(VDD) v(xdut.sum_p) v(xdut.sum_n)
+wrdata hbm_wave.dat v(xdut.prot_p) v(xdut.prot_n) v(VDD) v(VSS) v(xdut.sum_p) v(xdut.sum_n)
 
 echo "vddvss_peak_v = $&vddvss"
 echo "gate_peak_v = $&gate"
 echo "vprot_peak_v = $&prot"
 echo "vds_peak_v = $&vds"
+echo "vgs_peak_v = $&vgs"
 echo "rs_temp_rise_k = $&rise"
 .endc
 

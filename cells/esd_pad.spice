@@ -14,9 +14,9 @@ XCcn  PROT   gate_n     cap_cmim     w=100u  l=100u          $ 15 pF
 XRgn  gate_n VSS    VSS rppd         w=2u    l=54u   b=0     $ 7 kOhm: 120 ns with Cc and Cgs, 7 mV ripple
 
 * pull-up to VDD
-XMp   PROT   gate_p VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 $ 2 mm: carries the VDD share on a negative zap
-XCcp  PROT   gate_p     cap_cmim     w=100u  l=100u          $ 15 pF
-XRgp  gate_p VDD    VSS rppd         w=2u    l=55u   b=0     $ 7.2 kOhm: 120 ns with Cc and Cgs, 7 mV ripple
+XMp   PROT   gate_p VDD VDD sg13_hv_pmos w=4000u l=0.5u ng=400 $ 4 mm: PROT-VDD under 5.3 V on a -2 kV zap to VDD, ss 85 C
+XCcp  PROT   gate_p     cap_cmim     w=115u  l=115u          $ 20 pF
+XRgp  gate_p VDD    VSS rppd         w=2u    l=39u   b=0     $ 5.1 kOhm: 120 ns with Cc and Cgs, 7 mV ripple
 
 * gate clamps
 * The kit's drain junctions turn linear above about 2 mA, so in simulation a

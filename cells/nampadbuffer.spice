@@ -17,8 +17,8 @@ Xpadn INN prot_n vdd_pad vss_pad esd_pad sw_et={rs_et}
 * substrate estimate
 * The GCPMOS drain in its n-well is a vertical PNP that the MOS model lacks:
 * emitter at the drain's area and perimeter, collector at the n-well's.
-XQsubp vss_pad vdd_pad prot_p pnpMPA a=380p p=2076u ac=2600p pc=380u
-XQsubn vss_pad vdd_pad prot_n pnpMPA a=380p p=2076u ac=2600p pc=380u
+XQsubp vss_pad vdd_pad prot_p pnpMPA a=760p p=4152u ac=5200p pc=540u
+XQsubn vss_pad vdd_pad prot_n pnpMPA a=760p p=4152u ac=5200p pc=540u
 
 * pad wire load estimate
 XCwire_inp   INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF

@@ -23,6 +23,9 @@ HBM = [("esd_pad", "hbm", corner, passives, None, temp, {"kv": kv, "pad": 1})
        for corner, passives in (("ss_3v00_m40c", "bcs"), ("ff_3v60_85c", "wcs"))
        for temp in (85, -40)
        for kv in (2, -2, 4, -4)]
+HBM_VDD = [("esd_pad", "hbm", corner, passives, None, 85, {"kv": kv, "pad": 1, "to_vdd": 1})
+           for corner, passives in (("ss_3v00_m40c", "bcs"), ("ff_3v60_85c", "wcs"))
+           for kv in (2, -2)]
 CLAMP = [("rail_clamp", "ramp", "ff_3v60_85c", "wcs", None, None, {}),
          ("rail_clamp", "ramp", "ss_3v00_m40c", "bcs", None, None, {}),
          ("rail_clamp", "leak", "ff_3v60_85c", "wcs", None, None, {})]
@@ -32,7 +35,12 @@ BUFFER = [("buffer", bench, corner, passives, vdd, temp, {"ramp_us": 10} if benc
                                               ("ss_3v00_m40c", "bcs", 3.0, -40),
                                               ("ss_3v00_m40c", "wcs", 3.6, -40))
           for bench in ("func", "stab", "startup", "thd_g1", "thd_g4")]
-CASES = HBM + CLAMP + BUFFER
+CASES = HBM + HBM_VDD + CLAMP + BUFFER
+
+# kit mismatch samples of the ramp with ff devices and slow passives, where
+# the first inverter runs in subthreshold near VDD of 0.75 V
+RAMP_SEEDS = range(1, 101)
+RAMP_CASE = ("rail_clamp", "ramp", "ff_3v60_85c", "wcs", None, None, {})
 
 
 def limits():
@@ -62,12 +70,12 @@ def judge(bounds, bench, figure, value, params):
     return "met" if all(verdicts) else "MISSED"
 
 
-def one(case, folder):
+def one(case, folder, seed=None):
     block, bench, corner, passives, vdd, temp, params = case
     deck, post = run.bench(bench)
-    tag = "_".join(str(part) for part in (bench, corner, passives, vdd, temp, *params.values()))
-    output, failed = run.run(deck, corner, folder / tag, params=params, passives=passives,
-                             vdd=vdd, temp=temp, post=post)
+    tag = "_".join(str(part) for part in (bench, corner, passives, vdd, temp, *params.values(), seed))
+    output, failed = run.run(deck, corner, folder / tag, seed=seed, params=params,
+                             passives=passives, vdd=vdd, temp=temp, post=post)
     figures = {}
     for line in output.splitlines():
         name, _, value = line.partition("=")
@@ -79,7 +87,7 @@ def one(case, folder):
 
 
 def table(results, bounds):
-    wanted = {"hbm": ["vddvss_peak_v", "gate_peak_v", "vprot_peak_v", "vds_peak_v"],
+    wanted = {"hbm": ["vddvss_peak_v", "gate_peak_v", "vprot_peak_v", "vds_peak_v", "vgs_peak_v"],
               "ramp": ["clamp_peak_ma"], "leak": ["clamp_leak_ua"],
               "func": ["gain_error_pct", "bw_g1_mhz", "bw_g4_mhz"],
               "stab": ["pm_dm_deg", "pm_cm_deg", "lg_dm_g4_20k_db"],
@@ -120,7 +128,19 @@ def main(argv=None):
     folder = Path(args.dir)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda case: one(case, folder), CASES))
-    lines, missed = table(results, limits())
+        samples = list(pool.map(lambda seed: one(RAMP_CASE, folder, seed), RAMP_SEEDS))
+    bounds = limits()
+    lines, missed = table(results, bounds)
+
+    # mismatch summary: the worst sample stands for all
+    failed = [seed for seed, (_, figures, bad) in zip(RAMP_SEEDS, samples)
+              if bad or "clamp_peak_ma" not in figures]
+    peaks = {seed: figures["clamp_peak_ma"] for seed, (_, figures, bad) in zip(RAMP_SEEDS, samples)
+             if seed not in failed}
+    worst = max(peaks, key=peaks.get) if peaks else None
+    over = [seed for seed, value in peaks.items()
+            if judge(bounds, "ramp", "clamp_peak_ma", value, {}) == "MISSED"]
+    missed += len(failed) + len(over)
     header = [
         ".. ------------------------------------------------------------------------------",
         ".. crossings.rst    crossed-corner runs, written by make crossings",
@@ -143,8 +163,18 @@ def main(argv=None):
         "   * - Block\n     - Bench\n     - Devices, passives, supply, temperature\n"
         "     - Figure\n     - Value\n     - Verdict",
     ]
-    OUTPUT.write_text("\n".join(header + lines) + "\n")
-    print(f"crossings: {len(CASES)} runs, {missed} missed or failed, table in {OUTPUT}")
+    summary = [
+        "",
+        "The ramp with ff devices and slow passives was also run on the kit's",
+        f"mismatch sections with seeds {RAMP_SEEDS[0]} to {RAMP_SEEDS[-1]}:",
+        "",
+        f"- worst clamp_peak_ma {peaks[worst]:.4g} mA at seed {worst}" if worst else "- no sample ran",
+        f"- samples over the ramp_current limit: {len(over)} {sorted(over)}",
+        f"- samples that failed to run: {len(failed)} {sorted(failed)}",
+    ]
+    OUTPUT.write_text("\n".join(header + lines + summary) + "\n")
+    total = len(CASES) + len(RAMP_SEEDS)
+    print(f"crossings: {total} runs, {missed} missed or failed, table in {OUTPUT}")
     return 1 if missed else 0
 
 
