@@ -82,11 +82,11 @@ passives) from one whole ``signoff run signoff/nampadbuffer.toml`` of
      - at most 10 %
    * - THD, gain 1
      - 2 Vpp differential, 20 kHz, 1 kOhm source
-     - -106.9 dBc (ff)
+     - -106.7 dBc (ff)
      - at most -70 dBc
    * - THD, gain 1, 10 mismatch samples
      - tt
-     - -110.2 dBc
+     - -110.1 dBc
      - at most -70 dBc
    * - THD, gain 4
      - 0.5 Vpp differential input, 20 kHz
@@ -110,11 +110,11 @@ passives) from one whole ``signoff run signoff/nampadbuffer.toml`` of
      - at least 45 deg
    * - Start-up settling
      - 10 us and 1 ms VDD ramps
-     - 0.57 us (ss)
+     - 0.58 us (ss)
      - at most 20 us
    * - Closed-loop bandwidth
      - tt, func bench
-     - 0.68 MHz (gain 1), 0.72 MHz (gain 4)
+     - 0.67 MHz (gain 1), 0.70 MHz (gain 4)
      -
 
 The ESD figures below are for a human-body-model zap (100 pF through
@@ -130,19 +130,23 @@ polarities and at -40 and 85 C at every corner.
      - Limit
    * - Peak VDD-VSS
      - 2 kV
-     - 2.85 V
+     - 2.90 V
      - at most 5.0 V
    * - Peak buffer gate to VSS
      - 2 kV
-     - 1.96 V
+     - 2.03 V
      - at most 5.0 V
    * - Peak V(PROT)
      - 2 kV
-     - 4.23 V
+     - 4.08 V
      - at most 4.5 V (project)
    * - Peak drain-source voltage, every hv device
      - 2 kV
-     - 3.63 V
+     - 3.48 V
+     - at most 5.3 V (project)
+   * - Peak drain-source voltage, zap returned through VDD
+     - 2 kV, VSS floating
+     - 4.84 V
      - at most 5.3 V (project)
    * - Peak Rs self-heating
      - 2 kV
@@ -150,19 +154,19 @@ polarities and at -40 and 85 C at every corner.
      - at most 254 K (project)
    * - Peak VDD-VSS
      - 4 kV
-     - 4.54 V
+     - 4.89 V
      - at most 5.5 V (stretch)
    * - Peak V(PROT), peak drain-source voltage
      - 4 kV
-     - 6.59 V, 5.40 V
-     - 5.0 V, 5.3 V (stretch, missed)
+     - 6.27 V, 5.27 V
+     - 5.0 V, 5.3 V (stretch, first missed)
    * - Rail clamp leakage
      - corner supply
      - 0.017 uA (ff)
      - at most 2 uA
    * - Peak clamp current
      - 10 us VDD ramp
-     - 7.7 uA (ss)
+     - 8.3 uA (ss)
      - at most 5 mA
 
 4. Plots
@@ -179,7 +183,7 @@ The clamp lets go near 0.75 us and again near 0.88 us after a +2 kV zap at
 tt. At each release VDD steps up (from 0.64 V to 1.84 V at the second) until
 the detector turns the clamp back on, because the pad still drives VDD
 through the GCPMOS drain and the substrate PNP. Over all corners the largest
-2 kV VDD-VSS peak, first or later, is 2.85 V.
+2 kV VDD-VSS peak, first or later, is 2.90 V.
 
 5. Limitations
 ==============
@@ -188,10 +192,14 @@ through the GCPMOS drain and the substrate PNP. Over all corners the largest
   models were validated, so every ESD figure is an extrapolation. The models
   have no avalanche or snapback, and above about 2 mA their drain junctions
   are linear, so a zap is carried by channels alone in simulation.
-- At 4 kV the peak V(PROT) (6.59 V) and the peak drain-source voltage
-  (5.40 V, -4 kV at ss and 85 C) exceed the 5.0 V budget and the 5.3 V minimum
-  BVDSS. A device above BVDSS passes in simulation and can break down in
-  silicon, so 4 kV is not claimed.
+- At 4 kV the peak V(PROT) reaches 6.27 V (-4 kV at ss and 85 C) against
+  the 5.0 V budget, and with ss devices and fast passives the peak
+  drain-source voltage reaches 5.57 V, above the 5.3 V minimum BVDSS. A
+  device above BVDSS passes in simulation and can break down in silicon, so
+  4 kV is not claimed.
+- The gate clamps hold the coupled gates at their rails during a zap, so the
+  pad devices see up to about 5 V from gate to source at 4 kV and 3.7 V at
+  2 kV. hbm prints this figure; no budget is set yet.
 - 3.6 V exceeds the kit's 3.3 V gate rating. Every device has the length at
   which the kit rates 3.3 V on the gate (NMOS 0.6 um, PMOS 0.5 um or longer);
   the top of the supply range is an overstress of that rating.
@@ -203,3 +211,6 @@ through the GCPMOS drain and the substrate PNP. Over all corners the largest
   or at power-up with a signal present before VDD, injects current into the
   substrate, and the pad layout needs double guard rings. The power-up case
   has not been simulated.
+- A VDD step reaches each pad as common mode at about a quarter of its size
+  through the GCPMOS coupling (a hand estimate with a short simulation of a
+  0.3 V step: 77 mV).

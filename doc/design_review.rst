@@ -31,7 +31,7 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
      - serious
      - CMC is the diode-connected load of the error amplifier, mirrored 1:5
        into a trim leg of about a quarter of each sink.
-     - stab: pm_cm_deg at least 70.98 deg over corners and both ranges.
+     - stab: pm_cm_deg at least 71.0 deg over corners and both ranges.
        Project row thd_cm_ripple gates the output common-mode ripple of the
        gain-1 THD transient at 5 mV: 0.013 mV or less at the corners. The
        10 mismatch samples of thd_gain1_mismatch print 0.66 mV or less, which
@@ -42,16 +42,17 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
      - serious
      - Detector at 1.1 us (0.90 us fast, 1.31 us slow passives, measured);
        hbm runs 3 us or more and sees the second peak.
-     - hbm_vddvss at every corner and both temperatures: worst 2.85 V
-       (ff, 85 C); 2.95 V with ss devices and fast passives (crossing run).
+     - hbm_vddvss at every corner and both temperatures: worst 2.90 V
+       (ff, 85 C); 3.02 V with ss devices and fast passives (crossing run).
    * - R3
      - On a 10 us ramp a 1.5 us detector holds the clamp on to 0.7 V at ff,
        85 C, about 8 mA.
      - serious
      - Budget restated with the 1.6 factor; the first inverter is skewed so
        the chain cannot drive the clamp at low VDD (see section 3).
-     - ramp: worst 7.7 uA at the corners; 7.3 uA with ff devices and slow
-       passives and 16 uA with ss devices and fast passives (crossing runs).
+     - ramp: worst 8.3 uA at the corners. Crossing runs: ff devices with
+       slow passives, nominal and 100 kit mismatch samples, worst 5.8 uA;
+       ss devices with fast passives, nominal.
    * - R4
      - A 2 mm clamp alone sits at 3.7 to 4.5 V at 1.33 A; wide clamps meet
        the leakage row only under about 0.6 nA/um.
@@ -59,7 +60,7 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
      - V(PROT) at most 4.5 V at ss and 85 C; clamp width from the measured
        leakage.
      - Leakage measured first: 3.0 pA/um at ff, 3.6 V, 85 C, so the clamp is
-       3.5 mm (leak: 0.017 uA). Project row hbm_vprot_2kv: worst 4.23 V.
+       3.5 mm (leak: 0.017 uA). Project row hbm_vprot_2kv: worst 4.08 V.
    * - R5
      - At 6.7 mA/um the rppd self-heating gives about 590 K of rise in Rs.
      - serious
@@ -77,9 +78,10 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
        breakdown.
      - serious
      - hbm prints the peak Vds of every hv device and V(PROT).
-     - Project rows at 2 kV: vds at most 3.63 V against 5.3 V. At 4 kV,
-       printed as stretch rows: vds up to 5.40 V and V(PROT) up to 6.59 V
-       (ss, 85 C, -4 kV), so the plan's 4 kV budgets are missed (section 3).
+     - Project rows at 2 kV: vds at most 3.48 V against VSS and 4.84 V on
+       the zap to VDD, against 5.3 V. At 4 kV, printed as stretch rows:
+       vds up to 5.27 V and V(PROT) up to 6.27 V (ss, 85 C, -4 kV), so the
+       plan's 5.0 V V(PROT) budget at 4 kV is missed (section 3).
    * - R8
      - 3.6 V exceeds the gate rating of short devices.
      - moderate
@@ -91,20 +93,21 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
      - Gain-4 loop gain at most 41.7 dB with 3 mS.
      - moderate
      - Input pair 300 uA per side, output resistance at least 1 MOhm.
-     - stab: loop gain at 20 kHz 44.2 dB (gain 1) and 42.9 dB (gain 4) at
+     - stab: loop gain at 20 kHz 44.3 dB (gain 1) and 42.9 dB (gain 4) at
        tt; OTA output resistance 2.1 to 2.9 MOhm in a scratch run.
    * - R10
      - Bandwidth tied to the OTA input capacitance.
      - moderate
      - Input pair at L 1 um, Cf matched to the input capacitance.
-     - func: 0.68 MHz (gain 1) and 0.72 MHz (gain 4) at tt; 0.56 to
+     - func: 0.67 MHz (gain 1) and 0.70 MHz (gain 4) at tt; 0.56 to
        0.88 MHz in the crossing runs.
    * - R11
      - Pad gate ripple over budget with a 200 ns constant.
      - moderate
      - Pad gate constant 100 to 150 ns.
      - Measured 99 to 144 ns over corners; 5.7 to 8.2 mV of gate ripple at
-       20 kHz, 0.5 V peak (scratch run). thd_g1 at ff: -106.9 dBc.
+       20 kHz, 0.5 V peak (scratch run, before the GCPMOS grew to 4 mm with
+       the same constant). thd_g1 at ff: -106.7 dBc.
    * - R12
      - The pad devices limit the input slew rate.
      - moderate
@@ -134,7 +137,7 @@ are handled as follows.
      - Project rows gate the 2 kV zaps at every corner and both
        temperatures: vds_peak_v at most 5.3 V and vprot_peak_v at most
        4.5 V.
-     - hbm_vds_2kv worst 3.63 V, hbm_vprot_2kv worst 4.23 V.
+     - hbm_vds_2kv worst 3.48 V, hbm_vprot_2kv worst 4.08 V.
    * - S2
      - Sign-off pairs ss devices with slow passives only, so HBM never sees
        weak devices with a short detector constant, and the buffer never
@@ -144,9 +147,9 @@ are handled as follows.
        ff devices and slow passives, the clamp benches crossed, and the
        buffer benches at ff, 85 C, 3.0 V with both passive sections and at ss
        with fast passives and at 3.6 V.
-     - No crossing misses a gating row. The worst 2 kV zap is ss devices
-       with fast passives at 85 C: VDD-VSS 2.95 V, V(PROT) 4.26 V, Vds
-       3.66 V. The buffer at ff, 85 C, 3.0 V with fast passives loses 20 dB
+     - No crossing misses a gating row. The worst 2 kV zaps are ss devices
+       with fast passives at 85 C: VDD-VSS 3.02 V, V(PROT) 4.13 V, Vds
+       4.91 V on the zap to VDD. The buffer at ff, 85 C, 3.0 V with fast passives loses 20 dB
        of THD against the corners (-86.9 dBc gain 1, -78.9 dBc gain 4) and
        still meets both rows.
 
@@ -162,20 +165,82 @@ forced by a failing run (doc/failures.rst).
 
    * - Change
      - Reason
-   * - GCNMOS 3 mm (plan 1 to 1.5 mm), GCPMOS 2 mm with 15 pF
+   * - GCNMOS 3 mm (plan 1 to 1.5 mm)
      - The kit's hv drain junctions are linear above about 2 mA, so every
        zap is carried by channels. A -2 kV zap at ss, 85 C needs 3 mm to hold
        V(PROT) at 4.5 V.
+   * - GCPMOS 4 mm with 20 pF
+     - A -2 kV zap returned through VDD put 5.58 V across a 2 mm GCPMOS at
+       ss, 85 C (section 4).
    * - A gate clamp on each coupled gate (NMOS 300 um, PMOS 100 um)
      - Coupling drags the GCNMOS gate down with PROT on a negative zap, so
        no channel conducted and V(PROT) reached -6.7 to -8.9 V.
-   * - First clamp inverter skewed (NMOS 40 um, PMOS 4 um)
+   * - First clamp inverter skewed (NMOS 60 um, PMOS 4 um)
      - A symmetric inverter let the clamp draw 39.6 mA on the 10 us ramp
-       with ff devices and slow passives.
+       with ff devices and slow passives, and 40 um still failed under
+       mismatch (section 4).
    * - Rs 600 um wide
      - 2.2 mA/um at 2 kV and 4.4 mA/um at 4 kV.
 
-The plan's 4 kV budgets are missed on the schematic: V(PROT) reaches 6.59 V
-against 5.0 V and the peak Vds 5.40 V against 5.3 V on a -4 kV zap at ss,
-85 C. The locked 4 kV row on VDD-VSS holds (4.54 V against 5.5 V). The 4 kV
-records are printed by sign-off as stretch rows.
+The plan's 4 kV budget for V(PROT) is missed on the schematic: it reaches
+6.27 V against 5.0 V on a -4 kV zap at ss, 85 C. The peak Vds at 4 kV stays
+at 5.27 V at the sign-off corners but reaches 5.57 V with ss devices and fast
+passives (crossing run), above the 5.3 V minimum BVDSS. The locked 4 kV row
+on VDD-VSS holds (4.89 V against 5.5 V) while these budgets are missed, so
+the 4 kV figures are printed as stretch rows beside it and 4 kV is not
+claimed.
+
+4. Review of the changes
+========================
+
+The changes of section 3 were reviewed in the same way, by a reviewer with no
+part in them who worked cases by hand and with short simulations. The table
+below gives the findings, the fix and what covers it now.
+
+.. list-table:: Review of the changes
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - C1
+     - 10 us ramp with ff devices and slow passives under kit mismatch: 2 of
+       100 samples over 5 mA (13.7 mA at seed 36), because the chain is in
+       subthreshold near VDD of 0.75 V and the first stage switches near half
+       the supply there. Sign-off's mismatch runs at tt do not show it.
+     - serious
+     - First-inverter NMOS from 40 um to 60 um.
+     - make crossings: 100 samples, worst 5.8 uA. The 4 kV second peak rises
+       (4.89 V at ff, 85 C against 4.54 V before).
+   * - C2
+     - A -2 kV zap returned through VDD with VSS floating put 5.58 V across
+       the GCPMOS at ss, 85 C; the hbm bench zapped against VSS only.
+     - moderate
+     - GCPMOS 4 mm with 20 pF; hbm takes ``to_vdd = 1``.
+     - Project row hbm_vdd_vds_2kv: worst 4.84 V.
+   * - C3
+     - At 4 kV the stretch row on VDD-VSS passes while V(PROT) and Vds miss
+       the plan's budgets.
+     - moderate
+     - Stated beside the figures; stretch rows hbm_vds_4kv and
+       hbm_vprot_4kv print them.
+     - Section 3, the datasheet and the README.
+   * - C4
+     - The gate clamps hold the coupled gates at their rails, so the pad
+       devices see up to about 5 V of gate-source voltage at 4 kV;
+       nothing printed it.
+     - minor
+     - hbm prints vgs_peak_v for the pad and clamp devices.
+     - Printed; no budget is set yet. At 2 kV the largest is 3.70 V (zap to
+       VDD, ss devices with fast passives, crossing run).
+
+The reviewer found these holding: THD through 1 kOhm with the 3 mm GCNMOS, pad
+leakage at ff, 85 C (8.5 to 13.6 nA), gate ripple, supply steps of 0.6 V in
+10 ns at ff, 3.6 V, 85 C (no false turn-on), the gate clamps in normal
+operation, and the skewed trip point at 3.3 V. A VDD step reaches each pad as
+common mode at about 25 % of its size through the GCPMOS coupling. Not
+reached: mismatch on the zaps, pad-to-pad and CDM zaps, the slew-rate limit
+with the 3 mm GCNMOS, and the ramp on the whole chip.

@@ -48,6 +48,21 @@ schematic.
      - An early-tripping first inverter and a short pad gate constant.
      - First inverter NMOS at 40 um and pad gate constant at 120 ns: 4.54 V
        at ff, 85 C, 4.69 V with ss devices and fast passives.
+   * - ramp with ff devices and slow passives drew 13.7 mA at one kit
+       mismatch sample (2 of 100 over 5 mA) with a 40 um first-inverter NMOS
+     - Near VDD of 0.75 V the chain runs in subthreshold, where the first
+       stage switches near half the supply rather than at 0.26 to 0.30 VDD,
+       so the margin was tens of millivolts. The nominal run (7 uA) and the
+       sign-off mismatch samples at tt (about 3 uA) did not show it.
+     - First-inverter NMOS at 60 um: 5.8 uA worst over the same 100 samples.
+       make crossings now runs these samples.
+   * - -2 kV zap returned through VDD (VSS floating) put 5.58 V across the
+       GCPMOS at ss, 85 C
+     - Only the GCPMOS channel and the clamp with the GCNMOS return carry
+       the current in the kit models, and the hbm bench zapped against VSS
+       only.
+     - GCPMOS at 4 mm with 20 pF and 5.1 kOhm: 4.84 V. The hbm bench takes
+       to_vdd = 1 for this return, gated by the row hbm_vdd_vds_2kv.
    * - pad gate constant came out at 90 ns against 100 to 150 ns
      - The off-state gate capacitance is mostly overlap, smaller than assumed.
      - Rg raised to 7 kOhm and 7.2 kOhm.
@@ -126,6 +141,11 @@ given a wrong figure without an error.
    * - noise source names with spaces broke ``wrdata``
      - Names such as ``nr1_body thermal noise``.
      - ASCII raw files, read by tab-separated fields.
+   * - hbm stopped with "timestep too small" at 10 ps
+     - The first time step follows the print step. With 1 ns the substrate
+       PNP estimate stalled with ff devices, the slow HBT section and -40 C
+       (a crossing run), once the PNP doubled with the GCPMOS.
+     - Print step 0.1 ns; the figures at tt moved by less than 0.1 mV.
    * - the runner dropped ``.param kv=2 pad=1`` whole when kv was given
      - It removed deck lines that named an overridden parameter.
      - Overrides are appended before ``.end``, where the last definition

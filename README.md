@@ -56,32 +56,38 @@ polarities, both pads and -40 and 85 C at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.85 V | ff, +2 kV, 85 C | met, schematic |
-| hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 1.96 V | ss, +2 kV, -40 C | met, schematic |
-| hbm_vddvss_4kv (stretch) | at most 5.5 V | 4.54 V | ff, +4 kV, 85 C | met, schematic |
+| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.90 V | ff, +2 kV, 85 C | met, schematic |
+| hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 2.03 V | ff, +2 kV, 85 C | met, schematic |
+| hbm_vddvss_4kv (stretch) | at most 5.5 V | 4.89 V | ff, +4 kV, 85 C | met, schematic |
 | clamp_leakage | at most 2 uA | 0.017 uA | ff | met, schematic |
-| ramp_current: 10 us VDD ramp | at most 5 mA | 0.0077 mA | ss | met, schematic |
+| ramp_current: 10 us VDD ramp | at most 5 mA | 0.0083 mA | ss | met, schematic |
 | function_typical: gain error | at most 10 % | 0.89 % | tt | met, schematic |
 | function: gain error | at most 10 % | 0.89 % | tt | met, schematic |
-| thd_gain1 | at most -70 dBc | -106.9 dBc | ff | met, schematic |
-| thd_gain1_mismatch (10 samples) | at most -70 dBc | -110.2 dBc | tt, sample 7 | met, schematic |
-| thd_gain1_80 (stretch) | at most -80 dBc | -106.9 dBc | ff | met, schematic |
+| thd_gain1 | at most -70 dBc | -106.7 dBc | ff | met, schematic |
+| thd_gain1_mismatch (10 samples) | at most -70 dBc | -110.1 dBc | tt, sample 7 | met, schematic |
+| thd_gain1_80 (stretch) | at most -80 dBc | -106.7 dBc | ff | met, schematic |
 | thd_gain4 | at most -66 dBc | -100.3 dBc | ff | met, schematic |
 | noise_gain4: 10 Hz to 100 kHz | at most 30 uVrms | 16.6 uVrms | ff | met, schematic |
 | power | at most 5 mW | 3.18 mW | tt only | met, schematic |
 | stability_dm: phase margin | at least 60 deg | 77.8 deg | ss | met, schematic |
 | stability_cm: phase margin | at least 45 deg | 71.0 deg | ff | met, schematic |
-| startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.57 us | ss, 10 us ramp | met, schematic |
+| startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.58 us | ss, 10 us ramp | met, schematic |
 | model_hbm: model against transistors | at most 10 % | not measured | | pending: model not built |
-| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.63 V | ss, -2 kV, 85 C | met, schematic |
-| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.23 V | ss, -2 kV, 85 C | met, schematic |
+| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.48 V | ss, -2 kV, 85 C | met, schematic |
+| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.08 V | ss, -2 kV, 85 C | met, schematic |
+| hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.84 V | ss, -2 kV, 85 C | met, schematic |
 | hbm_rs_rise_2kv (project): Rs self-heating | at most 254 K | 76 K | ss, -2 kV, 85 C | met, schematic |
 | thd_cm_ripple (project): output CM ripple | at most 5 mV | 0.013 mV | ss | met, schematic |
-| hbm_vds_4kv (project, stretch) | at most 5.3 V | 5.40 V | ss, -4 kV, 85 C | missed, schematic |
-| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.59 V | ss, -4 kV, 85 C | missed, schematic |
+| hbm_vds_4kv (project, stretch) | at most 5.3 V | 5.27 V | ff, +4 kV, 85 C | met, schematic |
+| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.27 V | ss, -4 kV, 85 C | missed, schematic |
 
-Closed-loop bandwidth is 0.68 MHz in gain 1 and 0.72 MHz in gain 4 (func,
-tt, schematic). Runs outside sign-off at the crossed corners are in
+The 4 kV row on VDD-VSS is met while V(PROT) misses the plan's 5.0 V budget
+and, in a crossing run with ss devices and fast passives, the peak Vds
+reaches 5.57 V, above the 5.3 V minimum BVDSS. The models have no avalanche,
+so 4 kV is not claimed.
+
+Closed-loop bandwidth is 0.67 MHz in gain 1 and 0.70 MHz in gain 4 (func,
+tt, schematic, same run). Runs outside sign-off at the crossed corners are in
 doc/crossings.rst; the review findings and what covers them are in
 doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
