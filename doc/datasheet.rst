@@ -179,10 +179,10 @@ at tt on the schematic.
 
 .. image:: img/thd_g1_spectrum.png
 
-The clamp lets go near 0.75 us and again near 0.88 us after a +2 kV zap at
-tt. At each release VDD steps up (from 0.64 V to 1.84 V at the second) until
-the detector turns the clamp back on, because the pad still drives VDD
-through the GCPMOS drain and the substrate PNP. Over all corners the largest
+After a +2 kV zap at tt the clamp lets go and is triggered again three times
+between 0.7 and 0.9 us, with VDD peaks of 2.25, 2.01 and 1.83 V. Each
+release lets the pad drive VDD up through the GCPMOS drain and the substrate
+PNP until the detector turns the clamp back on. Over all corners the largest
 2 kV VDD-VSS peak, first or later, is 2.90 V.
 
 5. Limitations
