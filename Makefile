@@ -16,7 +16,7 @@ RUN = $(PYTHON) -m nampad.run
 # Set-up
 # ------------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Whole circuit at one corner
