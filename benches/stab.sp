@@ -18,7 +18,8 @@ stab: differential and common-mode loop gain by double injection
 * ------------------------------------------------------------------------------
 Vsupply VDD   0 {vdd}
 Vground VSS   0 0
-VG4     G4    0 {range4*vdd}
+VG4     g4_src 0 {range4*vdd}
+RG4     g4_src G4 1k
 Vsrc_p  src_p 0 1.65
 Vsrc_n  src_n 0 1.65
 Rsrc_p  src_p INP 1k

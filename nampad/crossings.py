@@ -86,6 +86,18 @@ def one(case, folder, seed=None):
     return case, figures, failed
 
 
+def mismatch_summary(seeds, samples, bounds):
+    """Worst ramp sample, the samples over the limit and those that failed."""
+    failed = [seed for seed, (_, figures, bad) in zip(seeds, samples)
+              if bad or "clamp_peak_ma" not in figures]
+    peaks = {seed: figures["clamp_peak_ma"] for seed, (_, figures, _) in zip(seeds, samples)
+             if seed not in failed}
+    worst = max(peaks, key=peaks.get) if peaks else None
+    over = [seed for seed, value in peaks.items()
+            if judge(bounds, "ramp", "clamp_peak_ma", value, {}) == "MISSED"]
+    return worst, over, failed, peaks
+
+
 def table(results, bounds):
     wanted = {"hbm": ["vddvss_peak_v", "gate_peak_v", "vprot_peak_v", "vds_peak_v", "vgs_peak_v"],
               "ramp": ["clamp_peak_ma"], "leak": ["clamp_leak_ua"],
@@ -132,14 +144,7 @@ def main(argv=None):
     bounds = limits()
     lines, missed = table(results, bounds)
 
-    # mismatch summary: the worst sample stands for all
-    failed = [seed for seed, (_, figures, bad) in zip(RAMP_SEEDS, samples)
-              if bad or "clamp_peak_ma" not in figures]
-    peaks = {seed: figures["clamp_peak_ma"] for seed, (_, figures, bad) in zip(RAMP_SEEDS, samples)
-             if seed not in failed}
-    worst = max(peaks, key=peaks.get) if peaks else None
-    over = [seed for seed, value in peaks.items()
-            if judge(bounds, "ramp", "clamp_peak_ma", value, {}) == "MISSED"]
+    worst, over, failed, peaks = mismatch_summary(RAMP_SEEDS, samples, bounds)
     missed += len(failed) + len(over)
     header = [
         ".. ------------------------------------------------------------------------------",

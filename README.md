@@ -91,6 +91,9 @@ tt, schematic, same run). Runs outside sign-off at the crossed corners are in
 doc/crossings.rst; the review findings and what covers them are in
 doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
+The two plots below are written by `make plots` from the hbm and thd_g1
+benches at tt on the schematic.
+
 ![2 kV zap](doc/img/hbm_2kv.png)
 
 ![gain-1 spectrum](doc/img/thd_g1_spectrum.png)
