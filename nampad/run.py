@@ -140,9 +140,13 @@ def main(argv=None):
     deck, post = (args.deck, None) if Path(args.deck).is_file() else bench(args.deck)
     output, failed = run(deck, args.corner, args.dir, args.seed, params,
                          passives=args.passives, vdd=args.vdd, temp=args.temp, post=post)
-    for line in output.splitlines():
-        if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line):
-            print(line.strip())
+    figures = [line.strip() for line in output.splitlines()
+               if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)]
+    for line in figures:
+        print(line)
+    if not figures:
+        print(f"run: no figure printed, see {args.dir}/run.log", file=sys.stderr)
+        return 1
     if failed:
         print(f"run: ngspice reported an error, see {args.dir}/run.log", file=sys.stderr)
         return 1
