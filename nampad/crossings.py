@@ -76,13 +76,7 @@ def one(case, folder, seed=None):
     tag = "_".join(str(part) for part in (bench, corner, passives, vdd, temp, *params.values(), seed))
     output, failed = run.run(deck, corner, folder / tag, seed=seed, params=params,
                              passives=passives, vdd=vdd, temp=temp, post=post)
-    figures = {}
-    for line in output.splitlines():
-        name, _, value = line.partition("=")
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            continue
+    figures = {name: float(text) for name, text in run.figures(output)}
     return case, figures, failed
 
 
@@ -107,11 +101,12 @@ def table(results, bounds):
               "thd_g4": ["thd_dbc"]}
     lines = []
     missed = 0
+    corners = run.corners()
     for case, figures, failed in results:
         block, bench, corner, passives, vdd, temp, params = case
         process = corner.split("_")[0]
-        supply = vdd if vdd is not None else run.corners()[corner]["vdd"]
-        celsius = temp if temp is not None else run.corners()[corner]["temp"]
+        supply = vdd if vdd is not None else corners[corner]["vdd"]
+        celsius = temp if temp is not None else corners[corner]["temp"]
         condition = f"{process} {passives} {supply} V {celsius} C"
         condition += "".join(f" {key}={value}" for key, value in params.items())
         if failed:

@@ -178,6 +178,15 @@ def uniform_step(time):
     return step
 
 
+def amplitude_spectrum(value):
+    """Peak amplitude per FFT bin of a coherent record.
+
+    The first point is dropped, because it repeats the last one.
+    """
+    record = np.asarray(value, dtype=float)[1:]
+    return np.abs(np.fft.rfft(record)) * 2.0 / record.size
+
+
 def thd(time, value, freq, order=10):
     """THD of a record that spans a whole number of signal periods."""
     step = uniform_step(time)
@@ -194,9 +203,7 @@ def thd(time, value, freq, order=10):
     if order * periods >= periods * samples / 2:
         raise MeasError(f"harmonic {order} lies above the Nyquist frequency")
 
-    # coherent record: drop the first point, which repeats the last
-    record = np.asarray(value, dtype=float)[1:]
-    spectrum = np.abs(np.fft.rfft(record)) * 2.0 / record.size
+    spectrum = amplitude_spectrum(value)
     bins = np.arange(spectrum.size)
     top, _ = peak(bins[1:], spectrum[1:])
     if top != periods:

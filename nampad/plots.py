@@ -51,8 +51,7 @@ def spectrum_plot(folder):
     table = meas.read_table(folder / "thd_g1.dat")
     time = table.vector("time")
     result = meas.thd(time, table.vector("vdiff"), 20e3)
-    record = table.vector("vdiff")[1:]
-    spectrum = np.abs(np.fft.rfft(record)) * 2.0 / record.size
+    spectrum = meas.amplitude_spectrum(table.vector("vdiff"))
     frequency = np.arange(spectrum.size) / (time[-1] - time[0]) / 1e3
     level = 20 * np.log10(np.maximum(spectrum, 1e-15) / result.fundamental)
     shown = frequency <= 220

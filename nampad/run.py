@@ -41,6 +41,16 @@ def bench(name):
     raise SystemExit(f"run: no bench {name} in {CONFIG}")
 
 
+def figures(output):
+    """The `name = number` lines of a run's output, as (name, text) pairs."""
+    found = []
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found.append(match.groups())
+    return found
+
+
 def header(corner, seed=None):
     process = corner["process"]
     passive = SECTION_NAMES[process]
@@ -140,11 +150,10 @@ def main(argv=None):
     deck, post = (args.deck, None) if Path(args.deck).is_file() else bench(args.deck)
     output, failed = run(deck, args.corner, args.dir, args.seed, params,
                          passives=args.passives, vdd=args.vdd, temp=args.temp, post=post)
-    figures = [line.strip() for line in output.splitlines()
-               if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)]
-    for line in figures:
-        print(line)
-    if not figures:
+    printed = figures(output)
+    for name, text in printed:
+        print(f"{name} = {text}")
+    if not printed:
         print(f"run: no figure printed, see {args.dir}/run.log", file=sys.stderr)
         return 1
     if failed:
