@@ -146,6 +146,10 @@ given a wrong figure without an error.
        PNP estimate stalled with ff devices, the slow HBT section and -40 C
        (a crossing run), once the PNP doubled with the GCPMOS.
      - Print step 0.1 ns; the figures at tt moved by less than 0.1 mV.
+   * - CI failed on a sign-off run that ended SIGNOFF OPEN
+     - The verdict line carries a summary after the verdict, and the CI
+       script compared the whole line.
+     - The script matches the verdict as a prefix.
    * - the runner dropped ``.param kv=2 pad=1`` whole when kv was given
      - It removed deck lines that named an overridden parameter.
      - Overrides are appended before ``.end``, where the last definition
