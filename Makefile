@@ -4,11 +4,19 @@
 PYTHON ?= python3
 CORNER ?= tt_3v30_27c
 BUILD  ?= build
+JOBS   ?= $(shell nproc)
 KV     ?= 2
 PIN    ?= INP
 RANGE  ?= 1
+TEMP   ?=
 
-RUN = $(PYTHON) -m nampad.run
+CONFIG    = signoff/nampadbuffer.toml
+CROSSINGS = crossings/crossings.toml
+SIM       = signoff sim
+
+# hbm rows set their own temperatures, so these two corners stand for the
+# device and passive crossings of the zap
+HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
 .PHONY: setup typ hbm thd crossings plots test signoff clean
 
@@ -22,26 +30,47 @@ setup:
 # Whole circuit at one corner
 # ------------------------------------------------------------------------------
 typ: setup
-	@for bench in func thd_g1 noise_g4 power leak; do \
-	  echo "== $$bench at $(CORNER)"; \
-	  $(RUN) $$bench --corner $(CORNER) --dir $(BUILD)/typ/$$bench || exit 1; \
-	done
+	$(SIM) $(CONFIG) func thd_g1 noise_g4 power leak --corner $(CORNER) --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/typ
 
 hbm: setup
 	@case "$(PIN)" in INP) pad=1 ;; INN) pad=2 ;; *) echo "hbm: PIN is INP or INN"; exit 1 ;; esac; \
-	$(RUN) hbm --corner $(CORNER) --dir $(BUILD)/hbm/$(KV)kv_$(PIN) --param kv=$(KV) --param pad=$$pad
+	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at to_vdd=0 \
+	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)
 
 thd: setup
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
-	$(RUN) thd_g$(RANGE) --corner $(CORNER) --dir $(BUILD)/thd/g$(RANGE)
+	$(SIM) $(CONFIG) thd_g$(RANGE) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/thd/g$(RANGE)
 
-# crossed corners, outside sign-off; rewrites doc/crossings.rst
+# ------------------------------------------------------------------------------
+# Crossed corners, outside sign-off
+# ------------------------------------------------------------------------------
+# Every group runs even when one misses a row, so that doc/crossings.rst holds
+# the failures too; the target fails afterwards.
 crossings: setup
-	$(PYTHON) -m nampad.crossings --dir $(BUILD)/crossings
+	@status=0; \
+	$(SIM) $(CROSSINGS) hbm --corner $(HBM_CROSSED) -j $(JOBS) \
+	  --out $(BUILD)/crossings/hbm || status=1; \
+	$(SIM) $(CROSSINGS) leak ramp step unpowered -j $(JOBS) \
+	  --out $(BUILD)/crossings/clamp || status=1; \
+	$(SIM) $(CROSSINGS) func thd_g1 thd_g4 noise_g4 stab startup --samples 0 -j $(JOBS) \
+	  --out $(BUILD)/crossings/buffer || status=1; \
+	$(PYTHON) -m nampad.tables --out doc/crossings.rst --title "nampadbuffer crossing runs" \
+	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d)" \
+	  "1. Pad protection=$(BUILD)/crossings/hbm" \
+	  "2. Rail clamp and unpowered pads=$(BUILD)/crossings/clamp" \
+	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
+	exit $$status
 
-# datasheet plots at typical; rewrites doc/img
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
 plots: setup
-	$(PYTHON) -m nampad.plots --dir $(BUILD)/plots
+	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at temp=27 \
+	  -j $(JOBS) --out $(BUILD)/plots/hbm
+	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1
+	$(PYTHON) -m nampad.plots --hbm $(BUILD)/plots/hbm --thd $(BUILD)/plots/thd_g1 \
+	  --netlist "schematic"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -50,7 +79,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
-	signoff run signoff/nampadbuffer.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # plots.py    datasheet plots from typical-corner bench runs
 # ------------------------------------------------------------------------------
-"""Run the hbm and gain-1 THD benches at the typical corner and draw the
-datasheet plots into doc/img. Every plot names its run in its title."""
+"""Draw the datasheet plots into doc/img from the run folders of the hbm and
+gain-1 THD benches, which `make plots` runs through signoff sim at the
+typical corner. Every plot names its run in its title."""
 import argparse
 import sys
 from pathlib import Path
@@ -13,32 +14,31 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from nampad import meas, run
+from nampad import meas
 
-ROOT = run.ROOT
+ROOT = Path(__file__).resolve().parent.parent
 IMAGES = ROOT / "doc" / "img"
-CORNER = "tt_3v30_27c"
 
 
-def bench(name, folder, params=None):
-    deck, post = run.bench(name)
-    output, failed = run.run(deck, CORNER, folder, params=params, post=post)
-    if failed:
-        raise SystemExit(f"plots: {name} failed, see {folder}/run.log")
-    return output
+def run_of(folder, bench):
+    """The one run of a bench in a signoff sim folder, and its name."""
+    runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+    if len(runs) != 1:
+        raise SystemExit(f"plots: expected one {bench} run in {folder}, found {len(runs)}")
+    return runs[0], runs[0].name
 
 
-def hbm_plot(folder):
-    bench("hbm", folder, {"kv": 2, "pad": 1})
-    wave = meas.read_table(folder / "hbm_wave.dat")
+def hbm_plot(folder, netlist):
+    run, name = run_of(folder, "hbm")
+    wave = meas.read_table(run / "hbm_wave.dat")
     time = wave.vector("time") * 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name, label in (("v(xdut.prot_p)", "V(PROT_P)"), ("v(VDD)", "VDD"),
-                        ("v(xdut.sum_p)", "V(SUM_P), buffer gate")):
-        axis.plot(time, wave.vector(name), label=label)
+    for vector, label in (("v(xdut.prot_p)", "V(PROT_P)"), ("v(VDD)", "VDD"),
+                          ("v(xdut.sum_p)", "V(SUM_P), buffer gate")):
+        axis.plot(time, wave.vector(vector), label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage to VSS (V)")
-    axis.set_title(f"+2 kV HBM into INP, VDD floating: hbm bench, schematic, {CORNER}", fontsize=9)
+    axis.set_title(f"+2 kV HBM into INP, VDD floating: hbm {name}, {netlist}", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -46,9 +46,9 @@ def hbm_plot(folder):
     plt.close(figure)
 
 
-def spectrum_plot(folder):
-    bench("thd_g1", folder)
-    table = meas.read_table(folder / "thd_g1.dat")
+def spectrum_plot(folder, netlist):
+    run, name = run_of(folder, "thd_g1")
+    table = meas.read_table(run / "thd_g1.dat")
     time = table.vector("time")
     result = meas.thd(time, table.vector("vdiff"), 20e3)
     spectrum = meas.amplitude_spectrum(table.vector("vdiff"))
@@ -61,7 +61,7 @@ def spectrum_plot(folder):
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-180, 10)
     axis.set_title(f"Gain 1, 2 Vpp differential, 20 kHz, THD {result.thd_dbc:.1f} dBc\n"
-                   f"thd_g1 bench, schematic, {CORNER}", fontsize=9)
+                   f"thd_g1 {name}, {netlist}", fontsize=9)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(IMAGES / "thd_g1_spectrum.png")
@@ -70,12 +70,14 @@ def spectrum_plot(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=str(ROOT / "build" / "plots"))
+    parser.add_argument("--hbm", required=True, help="signoff sim folder of one hbm run")
+    parser.add_argument("--thd", required=True, help="signoff sim folder of one thd_g1 run")
+    parser.add_argument("--netlist", required=True,
+                        help="what was simulated, e.g. 'schematic, extracted rail clamp'")
     args = parser.parse_args(argv)
-    folder = Path(args.dir)
     IMAGES.mkdir(parents=True, exist_ok=True)
-    hbm_plot(folder / "hbm")
-    spectrum_plot(folder / "thd_g1")
+    hbm_plot(args.hbm, args.netlist)
+    spectrum_plot(args.thd, args.netlist)
     print(f"plots: written to {IMAGES}")
     return 0
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nampad import meas, run
+from nampad import meas
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -312,10 +312,20 @@ def test_post_script_prints_figures(tmp_path):
 # ------------------------------------------------------------------------------
 # ngspice on the bench settings
 # ------------------------------------------------------------------------------
+# These decks hold ideal elements only, so they run in plain ngspice without
+# the kit.
+
+def ngspice(deck, folder):
+    text = deck.read_text().replace(".include benches/", f".include {ROOT}/benches/")
+    (folder / deck.name).write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    return result.returncode == 0
 
 def test_thd_settings_resolve_below_minus_90(tmp_path):
-    output, failed = run.run(CASES / "thd_divider.sp", "tt_3v30_27c", tmp_path)
-    assert not failed, (tmp_path / "run.log").read_text()
+    assert ngspice(CASES / "thd_divider.sp", tmp_path), (tmp_path / "run.log").read_text()
     table = meas.read_table(tmp_path / "thd_divider.dat")
     result = meas.thd(table.values[:, 0], table.vector("vdiff"), FREQ)
     assert result.thd_dbc < -90.0
@@ -323,8 +333,7 @@ def test_thd_settings_resolve_below_minus_90(tmp_path):
 
 
 def test_noise_bench_analyses_on_a_divider(tmp_path):
-    output, failed = run.run(CASES / "noise_divider.sp", "tt_3v30_27c", tmp_path)
-    assert not failed, (tmp_path / "run.log").read_text()
+    assert ngspice(CASES / "noise_divider.sp", tmp_path), (tmp_path / "run.log").read_text()
     result = post("noise", "--deck", "noise_divider", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
