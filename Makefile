@@ -10,15 +10,19 @@ PIN    ?= INP
 RANGE  ?= 1
 TEMP   ?=
 
+PDK_ROOT ?= /opt/pdk
+
 CONFIG    = signoff/nampadbuffer.toml
+CLAMP     = signoff/rail_clamp.toml
 CROSSINGS = crossings/crossings.toml
 SIM       = signoff sim
+DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rail_clamp.py
 
 # hbm rows set their own temperatures, so these two corners stand for the
 # device and passive crossings of the zap
 HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
-.PHONY: setup typ hbm thd crossings plots test signoff clean
+.PHONY: setup typ hbm thd crossings gds layout plots test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -63,6 +67,19 @@ crossings: setup
 	exit $$status
 
 # ------------------------------------------------------------------------------
+# Drawn rail clamp
+# ------------------------------------------------------------------------------
+gds: setup
+	$(DRAW)
+	$(PYTHON) layout/rules.py build/layout/rail_clamp.gds
+
+layout: gds
+	signoff run $(CLAMP)
+	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 -j $(JOBS) \
+	  --out $(BUILD)/layout/hbm
+	$(SIM) $(CONFIG) leak -j $(JOBS) --out $(BUILD)/layout/leak
+
+# ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
 plots: setup
@@ -78,7 +95,8 @@ plots: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: gds
+	signoff run $(CLAMP)
 	signoff run $(CONFIG)
 
 clean:
