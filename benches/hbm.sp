@@ -44,6 +44,7 @@ COUTN   OUTN VSS  5p
 + v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.detect) v(xdut.xclamp.drive1)
 + v(xdut.xclamp.drive2) v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
 + v(xdut.xpadn.gate_n) v(xdut.xpadn.gate_p) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
++ v(coil) v(INP) v(INN)
 * The first time step follows the 0.1 ns print step. With 1 ns the substrate
 * PNP stalled at 10 ps (ff devices, slow HBT section, -40 C).
 .tran 0.1n 4u 0 2n
@@ -134,10 +135,64 @@ else
   let rise = vecmax(v(xdut.xpadn.xrs.dt))
 end
 
+* clamp release
+* The gate is on once it passes half of VDD by 50 mV and 0.6 V, and off once it
+* drops 50 mV below half of VDD or below 0.5 V, where the clamp carries less
+* than 0.5 mA at ff and 85 C. The margins keep solver noise and a discharged
+* rail from counting as a re-trigger. A gate still on at the end of the run is
+* taken as released there, and a clamp that never turns on prints a release
+* time and current of 0.
+if zap_pad = 1
+  let izap = (v(coil) - v(INP)) / 1.5k
+else
+  let izap = (v(coil) - v(INN)) / 1.5k
+end
+let gate_vss = v(xdut.xclamp.gate) - v(VSS)
+let half_vdd = 0.5 * (v(VDD) - v(VSS))
+let points = length(time)
+let index = 0
+let high = 0
+let rises = 0
+let release = 0
+let release_current = 0
+let final_release = 0
+while index < points
+  if high = 0
+    if gate_vss[index] > half_vdd[index] + 0.05 and gate_vss[index] > 0.6
+      let high = 1
+      let rises = rises + 1
+    end
+  else
+    if gate_vss[index] < half_vdd[index] - 0.05 or gate_vss[index] < 0.5
+      let high = 0
+      if rises = 1
+        let release = time[index]
+        let release_current = abs(izap[index])
+      end
+      let final_release = time[index]
+    end
+  end
+  let index = index + 1
+end
+if high = 1
+  if rises = 1
+    let release = time[points - 1]
+    let release_current = abs(izap[points - 1])
+  end
+  let final_release = time[points - 1]
+end
+let retrigger_count = 0
+if rises > 1
+  let retrigger_count = rises - 1
+end
+let clamp_release_us = release * 1e6
+let clamp_final_release_us = final_release * 1e6
+let release_current_ma = release_current * 1e3
+
 * waveforms for the datasheet plot
 set wr_singlescale
 set wr_vecnames
-wrdata hbm_wave.dat v(xdut.prot_p) v(xdut.prot_n) v(VDD) v(VSS) v(xdut.sum_p) v(xdut.sum_n)
+wrdata hbm_wave.dat v(xdut.prot_p) v(VDD) v(VSS) v(xdut.sum_p) v(xdut.xclamp.gate) izap
 
 echo "vddvss_peak_v = $&vddvss"
 echo "gate_peak_v = $&gate"
@@ -145,6 +200,10 @@ echo "vprot_peak_v = $&prot"
 echo "vds_peak_v = $&vds"
 echo "vgs_peak_v = $&vgs"
 echo "rs_temp_rise_k = $&rise"
+echo "retrigger_count = $&retrigger_count"
+echo "clamp_release_us = $&clamp_release_us"
+echo "clamp_final_release_us = $&clamp_final_release_us"
+echo "release_current_ma = $&release_current_ma"
 .endc
 
 .end

@@ -34,13 +34,21 @@ def hbm_plot(folder, netlist):
     time = wave.vector("time") * 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for vector, label in (("v(xdut.prot_p)", "V(PROT_P)"), ("v(VDD)", "VDD"),
-                          ("v(xdut.sum_p)", "V(SUM_P), buffer gate")):
+                          ("v(xdut.sum_p)", "V(SUM_P), buffer gate"),
+                          ("v(xdut.xclamp.gate)", "clamp gate")):
         axis.plot(time, wave.vector(vector), label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage to VSS (V)")
-    axis.set_title(f"+2 kV HBM into INP, VDD floating: hbm {name}, {netlist}", fontsize=9)
+    axis.set_title(f"+2 kV HBM into INP, VDD floating\nhbm run {name}, {netlist}", fontsize=8)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    current = axis.twinx()
+    current.semilogy(time, np.maximum(np.abs(wave.vector("izap")), 1e-6), color="black",
+                     linewidth=0.8, linestyle="--", label="zap current")
+    current.set_ylabel("zap current (A)")
+    current.set_ylim(1e-5, 3)
+    lines = axis.get_legend_handles_labels()
+    more = current.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="upper right")
     figure.tight_layout()
     figure.savefig(IMAGES / "hbm_2kv.png")
     plt.close(figure)
@@ -61,7 +69,7 @@ def spectrum_plot(folder, netlist):
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-180, 10)
     axis.set_title(f"Gain 1, 2 Vpp differential, 20 kHz, THD {result.thd_dbc:.1f} dBc\n"
-                   f"thd_g1 {name}, {netlist}", fontsize=9)
+                   f"thd_g1 run {name}, {netlist}", fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(IMAGES / "thd_g1_spectrum.png")
