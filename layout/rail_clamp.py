@@ -21,20 +21,25 @@ LYP   = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.l
 # terminal drops a Metal3 stub onto the Metal2 track of its net between the
 # rows. A track is added for every new net name.
 
-# name    kind    w um   l um  ng  drain     gate      source
+# name     kind    w um   l um  ng  drain     gate      source
 DRIVERS = [
-    ("Mp1", "pmos",   4.0, 0.5,  1, "drive1", "detect", "VDD"),
-    ("Mn1", "nmos",  60.0, 0.6,  6, "drive1", "detect", "VSS"),
-    ("Mp2", "pmos",  24.0, 0.5,  2, "drive2", "drive1", "VDD"),
-    ("Mn2", "nmos",  48.0, 0.6,  4, "drive2", "drive1", "VSS"),
-    ("Mp3", "pmos", 320.0, 0.5, 32, "gate",   "drive2", "VDD"),
-    ("Mn3", "nmos",  80.0, 0.6,  8, "gate",   "drive2", "VSS"),
+    ("Mp1",  "pmos",   4.0, 0.5,  1, "drive1", "detect", "VDD"),
+    ("Mn1",  "nmos",  60.0, 0.6,  6, "drive1", "detect", "VSS"),
+    ("Marm", "nmos",   2.0, 0.6,  1, "VDD",    "drive1", "hold"),
+    ("Mp2h", "pmos",  48.0, 0.5,  4, "stack",  "hold",   "VDD"),
+    ("Mp2",  "pmos",  24.0, 0.5,  2, "drive2", "drive1", "stack"),
+    ("Mn2",  "nmos",  48.0, 0.6,  4, "drive2", "drive1", "VSS"),
+    ("Mn2h", "nmos",   4.0, 0.6,  1, "drive2", "hold",   "VSS"),
+    ("Mp3",  "pmos", 320.0, 0.5, 32, "gate",   "drive2", "VDD"),
+    ("Mn3",  "nmos",  80.0, 0.6,  8, "gate",   "drive2", "VSS"),
 ]
 
 CLAMP_W, CLAMP_L, CLAMP_NG = 3500.0, 0.6, 350
 CLAMP_ROWS                 = 7
 DETECT_R                   = {"w": "1u", "l": "84.5u", "b": "9"}
 CAP_SIDE                   = 57.7
+HOLD_R                     = {"w": "0.5u", "l": "72.3u", "b": "19"}
+HOLD_SIDE                  = 36.5
 
 # ------------------------------------------------------------------------------
 # ESD bus width
@@ -255,10 +260,12 @@ for name, kind, w, l, ng, drain, gate, source in DRIVERS:
             xc = strip.center().x
             cuts(VIA1, xc - 0.18, y + low, xc + 0.18, y + high)
         box(M2, group[0].center().x - 0.18, y + low, group[-1].center().x + 0.18, y + high)
+        # A source strap leaves 1 um past the last strip, which is a drain when
+        # ng is odd, so that its stub clears that drain's stub.
         if net == drain:
             xc = group[len(group) // 2].center().x
         else:
-            xc = group[-1].center().x + 0.8
+            xc = strips[-1].center().x + 1.0
             box(M2, group[-1].center().x, y + low, xc + 0.3, y + high)
         via(xc - 0.3, y + low, xc + 0.3, y + high, (2, 3))
         stub(xc, y + high if nmos else y + low, net, 0.6)
@@ -299,10 +306,41 @@ rc_right = body.right + 0.2
 vdd_y = vdd_end.bottom - 0.5
 
 # ------------------------------------------------------------------------------
+# Hold timer
+# ------------------------------------------------------------------------------
+# The capacitor sits right of the detector's resistor, and its bottom plate
+# joins the detector's on Metal5 across that resistor. The resistor stands
+# right of the clamp array, its VSS end on the second row's VSS strap. Both
+# reach the hold track through one Metal3 riser right of every driver, the
+# capacitor from above and the resistor from below.
+hold_cap_x = rc_right + 2.0
+hold_x = hold_cap_x + HOLD_SIDE - 2.0
+if hold_x < driver_right + 1.0:
+    raise ValueError(f"hold riser at {hold_x:.2f} um meets the drivers, which end at {driver_right:.2f} um")
+pcell("cmim", hold_cap_x, rc_y, {"w": f"{HOLD_SIDE}u", "l": f"{HOLD_SIDE}u"})
+box(M5, cap_x + CAP_SIDE, rc_y + 2.0, hold_cap_x, rc_y + 6.0)
+pcell("via_stack", hold_x, stack_y, {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2})
+box(TM1, hold_x - 1.0, stack_y - 0.82, hold_x + 1.0, rc_y + 2.0)
+stub(hold_x, stack_y, "hold", 0.6)
+hold_right = hold_cap_x + HOLD_SIDE + 0.6
+
+# resistor right of the array
+resistor = pcell("rppd", array_right + 3.0, ROW_PITCH + 3.0, HOLD_R)
+vss_end, hold_end = resistor(M1)
+end_y = hold_end.bottom - 0.5
+for end in (vss_end, hold_end):
+    box(M1, end.left, end.top, end.right, end_y - 0.3)
+via(vss_end.left, end_y - 0.3, vss_end.right, end_y + 0.3, (1, 2))
+box(M2, array_right - 0.5, end_y - 0.3, vss_end.right, end_y + 0.3)
+via(hold_end.left, end_y - 0.3, hold_end.right, end_y + 0.3, (1, 3))
+box(M3, hold_end.left, end_y - 0.3, hold_x, end_y + 0.3)
+stub(hold_x, end_y, "hold", 0.6)
+
+# ------------------------------------------------------------------------------
 # Tracks and buses
 # ------------------------------------------------------------------------------
 stub(sum(SPINE) / 2, spine_top - 0.3, "gate", 1.0)
-right = max(array_right, driver_right, rc_right) + GAP
+right = max(array_right, driver_right, rc_right, hold_right) + GAP
 track_x.get("VSS", []).append(-GAP)
 track_x.get("VDD", []).append(right)
 for net, y in track_y.items():
