@@ -1,6 +1,6 @@
-stab: differential and common-mode loop gain by double injection
+stab: loop gain by double injection and headroom at full swing
 * ------------------------------------------------------------------------------
-* stab.sp    loop gain of the buffer, both loops and ranges
+* stab.sp    loop gain and full-swing headroom of the buffer
 * ------------------------------------------------------------------------------
 
 .include cells/esd_pad.spice
@@ -59,6 +59,7 @@ Iinj_n VSS  OUTN  dc 0 ac 0
 .control
 set worst_dm = 999
 set worst_cm = 999
+set headroom = 999
 
 foreach range 0 1
   alterparam range4 = $range
@@ -69,27 +70,96 @@ foreach range 0 1
     set gain = g4
   end
 
-  * headroom of the OTA in gain 4
-  * Vds above the model's saturation voltage, for the tail, the sinks and
-  * both cascodes at the input common mode of gain 4.
-  if $range = 1
-    op
-    let headroom = 999
-    foreach device xmtail xmcasp_n xmcasp_p xmsrc_n xmsrc_p
-      let margin = abs(@n.xota.{$device}.nsg13_hv_pmos[vds]) - @n.xota.{$device}.nsg13_hv_pmos[vdss]
-      if margin < headroom
-        let headroom = margin
+  * headroom at both ends of the swing
+  * A DC differential input puts OUTP - OUTN at +1 V, then -1 V, the 2 Vpp
+  * full scale. The input is scaled once by the swing reached, because the
+  * closed-loop gain falls a little short of 1 or 4.
+  if $range = 0
+    set input_full = 1.0
+  else
+    set input_full = 0.25
+  end
+  set range_least = 999
+  foreach polarity 1 -1
+    if $polarity = 1
+      set extreme = "OUTP high"
+    else
+      set extreme = "OUTN high"
+    end
+    let input_diff = $polarity*$input_full
+    set input_diff = "$&input_diff"
+    foreach attempt 0 1
+      let input_p = 1.65 + $input_diff/2
+      let input_n = 1.65 - $input_diff/2
+      alter vsrc_p dc = $&input_p
+      alter vsrc_n dc = $&input_n
+      op
+      let output_diff = v(outp) - v(outn)
+      let input_diff = $input_diff*$polarity/output_diff
+      set input_diff = "$&input_diff"
+    end
+    let swing_error = abs(v(outp) - v(outn) - $polarity)
+    let cm_error = abs((v(outp) + v(outn))/2 - v(vdd)/2)
+    set swing_error = "$&swing_error"
+    set cm_error = "$&cm_error"
+
+    * Vds above the model's saturation voltage
+    let least = 999
+    set least_device = none
+    foreach device xmtail xmsrc_n xmsrc_p xmcasp_n xmcasp_p
+      let margin = abs(@n.xota.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_hv_pmos[vdss])
+      if margin < least
+        let least = margin
+        set least_device = $device
       end
     end
     foreach device xmsink_n xmsink_p xmtrim_n xmtrim_p xmcasn_n xmcasn_p
       let margin = @n.xota.{$device}.nsg13_hv_nmos[vds] - @n.xota.{$device}.nsg13_hv_nmos[vdss]
-      if margin < headroom
-        let headroom = margin
+      if margin < least
+        let least = margin
+        set least_device = $device
       end
     end
-    let input_cm = v(sum_p)
-    echo "ota_input_cm_v = $&input_cm"
-    echo "headroom_v = $&headroom"
+    set least = "$&least"
+    let hold_p = v(outp)
+    let hold_n = v(outn)
+    let hold_c = v(cmc)
+    set hold_p = "$&hold_p"
+    set hold_n = "$&hold_n"
+    set hold_c = "$&hold_c"
+
+    * hold check
+    * A failed operating point turns into a transient one without a word, so
+    * the point is run on for 1 us and must not move.
+    tran 2n 1u
+    let last = length(time) - 1
+    let drift = abs(v(outp)[last] - $hold_p)
+    if abs(v(outn)[last] - $hold_n) > drift
+      let drift = abs(v(outn)[last] - $hold_n)
+    end
+    if abs(v(cmc)[last] - $hold_c) > drift
+      let drift = abs(v(cmc)[last] - $hold_c)
+    end
+
+    let least = $least
+    if $swing_error > 0.01 or $cm_error > 0.05 or drift > 1e-3
+      echo "headroom point not reached in $gain with $extreme: swing error $swing_error V, common-mode error $cm_error V, drift $&drift V"
+      let least = -999
+      set least_device = "an operating point that failed"
+    end
+    if least < $range_least
+      set range_least = "$&least"
+      set range_device = "$least_device with $extreme"
+    end
+    destroy all
+  end
+  alter vsrc_p dc = 1.65
+  alter vsrc_n dc = 1.65
+  echo "headroom_{$gain}_v = $range_least"
+  echo "headroom in $gain limited by $range_device"
+  let least = $range_least
+  if least < $headroom
+    set headroom = "$range_least"
   end
 
   foreach loop_index 0 1
@@ -199,6 +269,7 @@ end
 
 echo "pm_dm_deg = $worst_dm"
 echo "pm_cm_deg = $worst_cm"
+echo "headroom_v = $headroom"
 .endc
 
 .end

@@ -33,10 +33,18 @@ Cload_n OUTN   0 5p
 xdut INP INN OUTP OUTN G4 VDD 0 nampadbuffer
 
 * ------------------------------------------------------------------------------
-* Settling figures
+* Targets
 * ------------------------------------------------------------------------------
-* Tolerances: the bias core current within 1 % and the output common mode
-* within 10 mV of their final values, taken as the mean of the last 10 us.
+* The core current is the sum that XMsum_diode carries, at 27 C with typical
+* rppd: about 57 mV (VT ln 8 and small base and drain-voltage terms) over the
+* 21 kOhm PTAT resistor, 2.7 uA, and the 0.78 V emitter voltage over the
+* 107 kOhm CTAT resistor, 7.3 uA. It is a design value and is never taken from
+* the run.
+.csparam core_nominal=10e-6
+.csparam core_band=0.2
+.csparam common_band=0.05
+.csparam diff_band=0.02
+
 .csparam ramp_end={ramp_us*1u}
 .csparam stop={ramp_us*1u + tail_us*1u}
 .csparam step_max={ramp_us*1u/1000}
@@ -44,28 +52,34 @@ xdut INP INN OUTP OUTN G4 VDD 0 nampadbuffer
 .options method=gear reltol=1e-4
 
 .control
-save v(outp) v(outn) @n.xdut.xbias.xmcore_n1.nsg13_hv_nmos[ids]
+save v(outp) v(outn) v(vdd) @n.xdut.xbias.xmsum_diode.nsg13_hv_nmos[ids]
 let ramp_end  = const.ramp_end
 let stop      = const.stop
 let step_max  = const.step_max
 let mean_from = stop - 10e-6
 tran $&step_max $&stop 0 $&step_max uic
 
-let core = @n.xdut.xbias.xmcore_n1.nsg13_hv_nmos[ids]
-let common = (v(outp) + v(outn))/2
-let core_final   = -1
-let common_final = -1
-meas tran core_final avg core from=$&mean_from to=$&stop
-meas tran common_final avg common from=$&mean_from to=$&stop
+* errors against the fixed targets
+* The common mode is held to half the supply that the run applies, read from
+* the supply node and not from the VOCM divider inside the design.
+let core_error   = @n.xdut.xbias.xmsum_diode.nsg13_hv_nmos[ids]/const.core_nominal - 1
+let common_error = (v(outp) + v(outn))/2 - v(vdd)/2
+let diff         = v(outp) - v(outn)
 
-* last sample outside either band
+* end of the run
+let core_end   = 999
+let common_end = 999
+let diff_end   = 999
+meas tran core_end avg core_error from=$&mean_from to=$&stop
+meas tran common_end avg common_error from=$&mean_from to=$&stop
+meas tran diff_end avg diff from=$&mean_from to=$&stop
+
+* last sample outside any band
 let points = length(time)
 let k = points - 1
 let last_out = 0
 while k > 0
-  let core_error = abs(core[k]/core_final - 1)
-  let common_error = abs(common[k] - common_final)
-  if core_error > 0.01 or common_error > 0.01
+  if abs(core_error[k]) > const.core_band or abs(common_error[k]) > const.common_band or abs(diff[k]) > const.diff_band
     let last_out = time[k]
     break
   end
@@ -76,13 +90,33 @@ if settle_us < 0
   let settle_us = 0
 end
 
-* A core or an output that never starts, or a failed measure, reads 999.
-if core_final < 1e-6 or common_final < 0.5
+* verdict at the end
+* A failed measure keeps its 999, which lies outside every band.
+let core_end_ua   = (1 + core_end)*const.core_nominal*1e6
+let common_end_mv = common_end*1e3
+let diff_end_mv   = diff_end*1e3
+if abs(core_end) > const.core_band
+  echo "startup fails: core current $&core_end_ua uA lies outside 20 % of the 10 uA design value"
   let settle_us = 999
 end
-let core_final_ua = core_final*1e6
-echo "core_final_ua = $&core_final_ua"
-echo "common_final_v = $&common_final"
+if abs(common_end) > const.common_band
+  echo "startup fails: output common mode lies $&common_end_mv mV from VDD/2, more than 50 mV"
+  let settle_us = 999
+end
+if abs(diff_end) > const.diff_band
+  echo "startup fails: differential output $&diff_end_mv mV, more than 20 mV from zero"
+  let settle_us = 999
+end
+if last_out >= time[points - 1]
+  echo "startup fails: still outside a band at the end of the run"
+  let settle_us = 999
+end
+
+let settled_at_us = last_out*1e6
+echo "settled_at_us = $&settled_at_us"
+echo "core_end_ua = $&core_end_ua"
+echo "common_error_mv = $&common_end_mv"
+echo "diff_end_mv = $&diff_end_mv"
 echo "settle_us = $&settle_us"
 .endc
 

@@ -15,7 +15,7 @@ XCcm_n OUTN sense     cap_cmim w=18u  l=18u
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------
-XMtail       tail  VBP   VDD  VDD  sg13_hv_pmos w=12u l=1u ng=2  ; 40 uA, 2 units
+XMtail       tail  VBP   VDD  VDD  sg13_hv_pmos w=24u l=1u ng=4  ; 40 uA, 2 units
 XMsense      other sense tail tail sg13_hv_pmos w=60u l=1u ng=4  ; 60 um: output common mode within 15 mV of VOCM
 XMref        CMC   VOCM  tail tail sg13_hv_pmos w=60u l=1u ng=4
 
