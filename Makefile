@@ -33,16 +33,16 @@ setup:
 # ------------------------------------------------------------------------------
 # Whole circuit at one corner
 # ------------------------------------------------------------------------------
-typ: setup
+typ: gds
 	$(SIM) $(CONFIG) func thd_g1 noise_g4 power leak --corner $(CORNER) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/typ
 
-hbm: setup
+hbm: gds
 	@case "$(PIN)" in INP) pad=1 ;; INN) pad=2 ;; *) echo "hbm: PIN is INP or INN"; exit 1 ;; esac; \
 	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at to_vdd=0 \
 	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)
 
-thd: setup
+thd: gds
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
 	$(SIM) $(CONFIG) thd_g$(RANGE) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/thd/g$(RANGE)
 
@@ -51,7 +51,7 @@ thd: setup
 # ------------------------------------------------------------------------------
 # Every group runs even when one misses a row, so that doc/crossings.rst holds
 # the failures too; the target fails afterwards.
-crossings: setup
+crossings: gds
 	@status=0; \
 	$(SIM) $(CROSSINGS) hbm --corner $(HBM_CROSSED) -j $(JOBS) \
 	  --out $(BUILD)/crossings/hbm || status=1; \
@@ -82,7 +82,7 @@ layout: gds
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
-plots: setup
+plots: gds
 	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at temp=27 \
 	  -j $(JOBS) --out $(BUILD)/plots/hbm
 	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1

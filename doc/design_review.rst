@@ -244,3 +244,93 @@ operation, and the skewed trip point at 3.3 V. A VDD step reaches each pad as
 common mode at about 25 % of its size through the GCPMOS coupling. Not
 reached: mismatch on the zaps, pad-to-pad and CDM zaps, the slew-rate limit
 with the 3 mm GCNMOS, and the ramp on the whole chip.
+
+5. Review of the landed design
+==============================
+
+The first landed design was reviewed by reading its netlists and benches, by
+probing the HBM waveforms at every corner and at crossed corners, and by short
+simulations of each failing case. The table below gives each case with its
+fix and what covers it now. Figures are from the schematic unless they say
+extracted.
+
+.. list-table:: Review of the landed design
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - L1
+     - +2 kV into INP at ff, 85 C: the clamp let go at 0.41 us with 83 mA of
+       zap current left and fired again 18 times, and each release stepped
+       VDD up by 1 to 2 V. 12 re-triggers with ss devices and fast passives
+       at 85 C, 3 at tt and 27 C, and 23 on a -2 kV zap returned through
+       VDD. The worst 2 kV VDD-VSS figure (2.90 V) and the 4 kV one (4.89 V)
+       came from these releases.
+     - serious
+     - A hold timer (a follower from VDD gated by the first stage, 2 pF and
+       750 kOhm) is armed to the peak of VDD less one threshold while the
+       detector fires, and the second stage is a NOR that keeps the clamp on
+       while the hold node stays within a threshold of the falling rail. On
+       a powered rail the hold node sits a threshold or more below VDD, so
+       the stage is an inverter and the clamp cannot latch.
+     - Project rows hbm_retrigger_2kv and hbm_vdd_retrigger_2kv: 0 at every
+       corner, both temperatures and both crossings. The clamp now lets go
+       with at most 0.41 mA of zap current. step_false_trigger (clamp gate on
+       a 0.6 V, 1 ns step) and step_fired_release (current 10 us after the
+       clamp fires on a powered rail), ramp_current and clamp_leakage hold.
+   * - L2
+     - ss devices with fast passives, 85 C, 3.0 V: thd_gain4 -71.4 dBc and
+       thd_gain1 -79.8 dBc, because XMcasp_n sat 0.12 V into triode at the
+       top of the swing. VBPC came from a small diode on the constant-gm
+       current, which rises with fast resistors, and the stab headroom was
+       taken at rest only.
+     - serious
+     - A PTAT and CTAT reference (pnpMPA 1:8, rppd) replaces the
+       constant-gm core, so the core current moves 8.8 to 11.5 uA instead of
+       7.0 to 13.7 uA. Each cascode diode has its cascode's length at a higher
+       density plus an rppd drop, the references sit under replica cascodes,
+       and the OTA's PMOS sources, cascodes and tail run at half the density.
+       This departs from the plan's constant-gm reference (section 6).
+     - Project row headroom_swing (stab, outputs at VOCM +/- 0.5 V in both
+       ranges, at least 0.15 V). At that crossing thd_gain4 is -102.2 dBc and
+       thd_gain1 -107.4 dBc (doc/crossings.rst).
+   * - L3
+     - With the trim-leg gates tied to VSS (common-mode loop open) the
+       outputs sat at a 3.11 V common mode and startup still reported
+       0.015 us, because it judged settling against the run's own final
+       value.
+     - serious
+     - startup prints 999 and the reason unless the output common mode ends
+       within 50 mV of VDD/2, the differential output within 20 mV of zero
+       and the core current within 20 % of its 10 uA design value, and it
+       judges settling against the same bands.
+     - startup at every corner and crossing, 10 us and 1 ms ramps. A scratch
+       copy of fd_ota with the trim gates on VSS prints 999 at the three
+       corners (common mode 1.0 to 1.7 V off), and a scratch bias without
+       its injector prints 999.
+   * - L4
+     - ff, 85 C, INP at 2.15 V and INN at 1.15 V through 1 kOhm with VDD off:
+       INP delivers 1.77 mA through the GCPMOS into a VDD held at 0 V, and a
+       floating VDD is lifted to 1.33 V with 0.5 mA into the rail.
+     - moderate
+     - No circuit change. With the GCPMOS channel held off in a scratch run,
+       1.47 mA still flows through its drain junction, and 0.83 mA of it
+       leaves into the substrate through the vertical PNP, so the channel
+       keeps the current in the rail instead. The source resistance bounds
+       the current, and the datasheet states the limit while VDD is off.
+     - unpowered bench, project row unpowered_pad_current (at most 2 mA per
+       pad): 1.77 mA worst, 1.43 V of VDD lift worst.
+   * - L5
+     - nampad/run.py composed corner headers and .spiceinit as signoff does,
+       and nampad/crossings.py judged rows against limits.
+     - moderate
+     - Both are removed. The make targets run ``signoff sim``, and the
+       crossed corners are crossings/crossings.toml, which includes the
+       sign-off configuration and adds 16 corners and the ramp mismatch row.
+       nampad/tables.py only copies signoff's run tables into
+       doc/crossings.rst.
+     - make typ, make hbm, make thd, make plots, make crossings.

@@ -67,6 +67,41 @@ schematic.
      - The off-state gate capacitance is mostly overlap, smaller than assumed.
      - Rg raised to 7 kOhm and 7.2 kOhm.
 
+   * - the clamp let go at 0.41 us with 83 mA of zap current left and fired
+       again 18 times (+2 kV, ff, 85 C; 23 times on a -2 kV zap returned
+       through VDD)
+     - At the low VDD of the zap's tail the skewed first inverter switches
+       near half its supply, so the falling rail met the rising detector
+       while tens of mA still flowed. VDD then rose fast and the detector saw
+       a new edge.
+     - A hold timer armed by the detector and a NOR second stage keep the
+       clamp on through the tail (rail_clamp.spice); 0 re-triggers at every
+       corner and crossing.
+   * - a hold NMOS on drive2 against the plain 24 um second-stage PMOS still
+       gave 15 re-triggers at ff, 85 C
+     - VDD peaks at only 1.8 V at the clamp, so hold armed to 0.95 V and had
+       fallen to 0.74 V when the detector let go, too low to win against the
+       PMOS.
+     - The second stage became a NOR, so hold cuts the pull-up instead of
+       fighting it.
+   * - a NOR with a 48 um second-stage PMOS let one of 100 ramp mismatch
+       samples draw 3.9 mA (ff devices, slow passives); 96 um drew 12.7 mA
+       nominal
+     - The PMOS gate capacitance couples drive1 to the rising VDD while the
+       first stage runs on nanoamperes.
+     - The input PMOS stays at 24 um and the series device gated by hold
+       sits on the VDD side.
+   * - a 0.5 pF hold capacitor (0.375 us) gave 1 to 7 re-triggers at the hot
+       corners
+     - hold decayed before the rail had discharged.
+     - 2 pF (1.5 us). 1 pF held at the four corners tried, 2 pF is the
+       margin.
+   * - the first re-trigger count stopped hbm with "clamp still on" at -40 C
+       and on the zap returned through VDD
+     - A gate left floating near 0.5 V on a collapsed rail counted as on.
+     - The count takes the gate as on only above half of VDD plus 50 mV and
+       above 0.6 V, and as off below 0.5 V.
+
 2. Buffer
 =========
 
@@ -103,6 +138,36 @@ scratch operating-point runs of the OTA.
    * - bias core never started at ss without a start-up path (41 us at tt)
      - The constant-gm loop has a stable zero-current state.
      - A start-up injector of about 1 uA, shown by startup.
+
+   * - a zero-temperature-coefficient reference (NMOS Vgs across rppd)
+       spread 8.1 to 12.4 uA over corners and crossings
+     - The threshold spread adds to the rppd sheet spread when ss devices
+       meet fast passives, and the current raises its own Vgs.
+     - PTAT plus CTAT from pnpMPA, which depends on one rppd sheet only:
+       8.8 to 11.5 uA.
+   * - the first PTAT and CTAT core stayed near off (2.7 uA after 50 us at
+       -40 C, 1.9 uA for 35 us on the 1 ms ramp at tt)
+     - The start-up released on the summed current, which the CTAT branch
+       supplies alone.
+     - The start-up senses a PMOS copy of the PTAT current and injects into
+       the PTAT loop.
+   * - sinks and trim legs 0.01 to 0.05 V into triode at every corner
+     - The first VBNC diode (1.4 um / 0.6 um, 15 kOhm) put the folding nodes
+       at 0.25 V.
+     - Diode at 10 uA per square with 32 kOhm.
+   * - full-swing headroom negative at 3.0 V, 85 C whatever the cascode bias
+     - At the landed densities the saturation voltages of the PMOS source
+       and cascode (0.41 V and 0.36 V) plus two 0.15 V margins exceed the
+       1.0 V left at the top of the swing.
+     - PMOS sources, cascodes and tail at half the density: 0.229 V worst.
+   * - output common mode -45 to +18 mV from VDD/2 over 10 mismatch samples
+       at tt
+     - VBN came through an extra NMOS and PMOS mirror stage.
+     - VBN fed from the PTAT and CTAT copies, with L 4 um taps: +4 to +6 mV
+       nominal.
+   * - the first CTAT resistor came out at half its value
+     - An rppd with b bends has an effective length of (b + 1) times l.
+     - l halved against the sized length.
 
 3. Benches and measurement
 ==========================
@@ -154,3 +219,38 @@ given a wrong figure without an error.
      - It removed deck lines that named an overridden parameter.
      - Overrides are appended before ``.end``, where the last definition
        wins, as under sign-off.
+
+4. Layout
+=========
+
+The notes below were met while drawing the rail clamp with layout/rail_clamp.py
+and signing it off with ``signoff run signoff/rail_clamp.toml``.
+
+.. list-table:: Layout failures
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - solid 35 um Metal2 buses failed the kit's Slt.c.M2
+     - Metal2 wider than 30 um needs a slit.
+     - Each bus is two 17.5 um strips beside a 1 um slot, bridged every
+       10 um.
+   * - the own spacing check found no space between two wide lines
+     - KLayout's shielded separation check lets a wide line's own edge hide
+       its neighbour.
+     - The check runs unshielded, and a test covers two wide lines side by
+       side. The kit's M2.e showed the same gap on a test layout: it flagged
+       a 2 um line 0.23 um from a 0.2 um line, but not two 2 um lines.
+   * - the script found no PCell by the model names
+     - The library's PCells are nmosHV, pmosHV, cmim, rppd, ptap1, ntap1 and
+       via_stack.
+     - The script stops with a message when a PCell is missing.
+   * - the buses stopped below the detector resistor
+     - The rppd PCell's poly covers only its ends.
+     - The resistor's extent is read from PolyRes (128/0).
+   * - ten rule-check tests failed on a correct layout
+     - The test parser read the rule's width (0.39) instead of the measured
+       space.
+     - The check prints the measured figure after a colon.

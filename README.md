@@ -25,9 +25,9 @@ over -40 to 85 C.
            GCPMOS to VDD                 cmfb (Rcm sense, error amp, CMC)
                |                            |                            |
   INN o--[Rs]--+-- PROT_N --[Rin]-- SUM_N --+--[Rf: 4 x Ru, Cf]----------+--o OUTP (5 pF)
-                        bias: constant-gm core, start-up, cascode biases, VOCM = VDD/2
+                        bias: PTAT + CTAT reference, start-up, wide-swing cascode biases, VOCM = VDD/2
   G4  o-- inverter -- transmission gates (gain 1 when low)
-  VDD o==[0.5 Ohm bus]==+== rail_clamp: rppd + cap_cmim detector, 3 inverters, 3.5 mm NMOS ==+==[0.5 Ohm bus]==o VSS
+  VDD o==[0.5 Ohm bus]==+== rail_clamp: rppd + cap_cmim detector, hold timer, inverter, NOR, inverter, 3.5 mm NMOS ==+==[0.5 Ohm bus]==o VSS
 ```
 
 The amplifier inverts, so each half's feedback returns to the opposite output
@@ -110,24 +110,28 @@ planted faults.
 
 ## 5. Use
 
-The targets below need ngspice 45 with the kit's OSDI models, the ihp-sg13g2
-kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.11. Each target
-installs the Python packages it uses (numpy, scipy, matplotlib, pytest) with
-pip first.
+The targets below need ngspice 45 with the kit's OSDI models, KLayout 0.30,
+the ihp-sg13g2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.11.
+Each target installs the Python packages it uses (numpy, scipy, matplotlib,
+pytest, klayout) with pip first. Every bench runs through `signoff sim`, and
+every target that simulates draws the rail clamp first, because the benches
+simulate its extracted netlist.
 
 | Command | What it does |
 |---|---|
-| `make typ` | whole circuit at tt: gain, THD, noise, power and clamp leakage |
-| `make hbm KV=2 PIN=INP` | one zap, VSS grounded and VDD floating; `CORNER=` selects a corner |
+| `make typ` | whole circuit at `CORNER` (default tt): gain, THD, noise, power and clamp leakage |
+| `make hbm KV=2 PIN=INP` | one zap with VSS grounded and VDD floating, at -40 and 85 C or at `TEMP` |
 | `make thd RANGE=4` | THD in gain 1 or 4 through 1 kOhm |
-| `make crossings` | shortest benches at the crossed corners, rewrites doc/crossings.rst |
-| `make plots` | datasheet plots at tt, rewrites doc/img |
-| `make test` | unit tests of the measurement code and the cell netlists |
-| `make signoff` | `signoff run signoff/nampadbuffer.toml` |
+| `make gds` | draws the rail clamp (build/layout/rail_clamp.gds) and runs the own LU.b and wide-metal check |
+| `make layout` | `make gds`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout fault) and hbm and leak of the whole circuit on the extracted clamp |
+| `make crossings` | every bench at the crossed corners of crossings/crossings.toml, rewrites doc/crossings.rst |
+| `make plots` | datasheet plots at tt, rewrites doc/img/hbm_2kv.png and thd_g1_spectrum.png |
+| `make test` | unit tests of the measurement code, the cell netlists, the table writer and the own rule check |
+| `make signoff` | `signoff run` on both sign-off configurations |
 
 `bash .ci/run` is the CI script: it installs what it uses, runs `make test`,
-prints signoff/pending and runs `signoff run` on each configuration in
-signoff/.
+draws the clamp with `make gds`, prints signoff/pending and runs `signoff run`
+on each configuration in signoff/.
 
 ## 6. Files
 
@@ -135,7 +139,9 @@ signoff/.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
 | benches/ | plain ngspice decks, one per bench of the sign-off configuration |
-| nampad/ | bench runner, measurement module, crossing runs, plots |
-| tests/ | pytest tests; tests/cases holds the decks they run |
-| signoff/ | sign-off configuration, locked limits (a copy, never edited), pending list |
-| doc/ | design review, failure notes, crossing runs, plots |
+| layout/ | the rail clamp's KLayout script and the own LU.b and wide-metal check |
+| crossings/ | the crossed-corner configuration, outside sign-off |
+| nampad/ | measurement module, table writer for doc/crossings.rst, plots |
+| tests/ | pytest tests; tests/cases holds the decks they run, tests/faults the planted faults |
+| signoff/ | sign-off configurations, locked limits (a copy, never edited), pending list |
+| doc/ | datasheet, design review, failure notes, crossing runs, plots |
