@@ -87,7 +87,7 @@ plots: gds
 	  -j $(JOBS) --out $(BUILD)/plots/hbm
 	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1
 	$(PYTHON) -m nampad.plots --hbm $(BUILD)/plots/hbm --thd $(BUILD)/plots/thd_g1 \
-	  --netlist "schematic"
+	  --netlist "rail clamp extracted, other blocks schematic"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
