@@ -44,6 +44,9 @@ xdut INP INN OUTP OUTN G4 VDD 0 nampadbuffer
 .csparam core_band=0.2
 .csparam common_band=0.05
 .csparam diff_band=0.02
+.csparam kick_limit=10e-9
+.csparam core_settle=0.01
+.csparam volt_settle=0.01
 
 .csparam ramp_end={ramp_us*1u}
 .csparam stop={ramp_us*1u + tail_us*1u}
@@ -53,6 +56,7 @@ xdut INP INN OUTP OUTN G4 VDD 0 nampadbuffer
 
 .control
 save v(outp) v(outn) v(vdd) @n.xdut.xbias.xmsum_diode.nsg13_hv_nmos[ids]
++ @n.xdut.xbias.xmstart_kick.nsg13_hv_pmos[ids]
 let ramp_end  = const.ramp_end
 let stop      = const.stop
 let step_max  = const.step_max
@@ -65,16 +69,19 @@ tran $&step_max $&stop 0 $&step_max uic
 let core_error   = @n.xdut.xbias.xmsum_diode.nsg13_hv_nmos[ids]/const.core_nominal - 1
 let common_error = (v(outp) + v(outn))/2 - v(vdd)/2
 let diff         = v(outp) - v(outn)
+let kick         = abs(@n.xdut.xbias.xmstart_kick.nsg13_hv_pmos[ids])
 
 * end of the run
 let core_end   = 999
 let common_end = 999
 let diff_end   = 999
+let kick_end   = 999
 meas tran core_end avg core_error from=$&mean_from to=$&stop
 meas tran common_end avg common_error from=$&mean_from to=$&stop
 meas tran diff_end avg diff from=$&mean_from to=$&stop
+meas tran kick_end avg kick from=$&mean_from to=$&stop
 
-* last sample outside any band
+* last sample outside any fixed band
 let points = length(time)
 let k = points - 1
 let last_out = 0
@@ -85,7 +92,21 @@ while k > 0
   end
   let k = k - 1
 end
-let settle_us = (last_out - ramp_end)*1e6
+
+* settling to 1 % of the core and 10 mV of the outputs
+* The fixed bands follow VDD/2 up the ramp and are met before it ends, so the
+* figure is the last sample away from the run's end values by more than these
+* finer steps. The end values themselves are held to the fixed bands below.
+let k = points - 1
+let last_moving = 0
+while k > 0
+  if abs(core_error[k] - core_end) > const.core_settle or abs(common_error[k] - common_end) > const.volt_settle or abs(diff[k] - diff_end) > const.volt_settle
+    let last_moving = time[k]
+    break
+  end
+  let k = k - 1
+end
+let settle_us = (last_moving - ramp_end)*1e6
 if settle_us < 0
   let settle_us = 0
 end
@@ -107,7 +128,12 @@ if abs(diff_end) > const.diff_band
   echo "startup fails: differential output $&diff_end_mv mV, more than 20 mV from zero"
   let settle_us = 999
 end
-if last_out >= time[points - 1]
+if kick_end > const.kick_limit
+  let kick_na = kick_end*1e9
+  echo "startup fails: the start-up injector still feeds $&kick_na nA, more than 10 nA"
+  let settle_us = 999
+end
+if last_out >= time[points - 1] or last_moving >= time[points - 1]
   echo "startup fails: still outside a band at the end of the run"
   let settle_us = 999
 end
@@ -117,6 +143,8 @@ echo "settled_at_us = $&settled_at_us"
 echo "core_end_ua = $&core_end_ua"
 echo "common_error_mv = $&common_end_mv"
 echo "diff_end_mv = $&diff_end_mv"
+let kick_end_na = kick_end*1e9
+echo "kick_end_na = $&kick_end_na"
 echo "settle_us = $&settle_us"
 .endc
 
