@@ -140,8 +140,8 @@ end
 * drops 50 mV below half of VDD or below 0.5 V, where the clamp carries less
 * than 0.5 mA at ff and 85 C. The margins keep solver noise and a discharged
 * rail from counting as a re-trigger. A gate still on at the end of the run is
-* taken as released there, and a clamp that never turns on prints a release
-* time and current of 0.
+* taken as released there and flagged by clamp_on_at_end, and a clamp that
+* never turns on prints a release time and current of 0.
 if zap_pad = 1
   let izap = (v(coil) - v(INP)) / 1.5k
 else
@@ -185,6 +185,7 @@ let retrigger_count = 0
 if rises > 1
   let retrigger_count = rises - 1
 end
+let clamp_on_at_end = high
 let clamp_release_us = release * 1e6
 let clamp_final_release_us = final_release * 1e6
 let release_current_ma = release_current * 1e3
@@ -201,6 +202,7 @@ echo "vds_peak_v = $&vds"
 echo "vgs_peak_v = $&vgs"
 echo "rs_temp_rise_k = $&rise"
 echo "retrigger_count = $&retrigger_count"
+echo "clamp_on_at_end = $&clamp_on_at_end"
 echo "clamp_release_us = $&clamp_release_us"
 echo "clamp_final_release_us = $&clamp_final_release_us"
 echo "release_current_ma = $&release_current_ma"
