@@ -323,7 +323,7 @@ extracted.
        keeps the current in the rail instead. The source resistance bounds
        the current, and the datasheet states the limit while VDD is off.
      - unpowered bench, project row unpowered_pad_current (at most 2 mA per
-       pad): 1.77 mA worst, 1.43 V of VDD lift worst.
+       pad): 1.77 mA worst (ff), VDD lifted to 1.42 to 1.48 V when it floats.
    * - L5
      - nampad/run.py composed corner headers and .spiceinit as signoff does,
        and nampad/crossings.py judged rows against limits.
@@ -334,3 +334,113 @@ extracted.
        nampad/tables.py only copies signoff's run tables into
        doc/crossings.rst.
      - make typ, make hbm, make thd, make plots, make crossings.
+
+6. Changes to the plan
+======================
+
+The repairs of section 5 depart from the plan in two blocks. The table below
+gives each change and its reason.
+
+.. list-table:: Changes after the landed design
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Bias reference: a PTAT loop (pnpMPA 1:8, 21 kOhm rppd) summed with a
+       CTAT copy of its emitter voltage across 107 kOhm, in place of the
+       constant-gm core; the start-up watches a copy of the PTAT current
+     - The constant-gm current goes as 1/(mu R^2) and moved 7.0 to 13.7 uA
+       over corners and crossings. A zero-temperature-coefficient NMOS
+       reference still moved 8.1 to 12.4 uA. The new core depends on one
+       rppd sheet only: 8.8 to 11.5 uA.
+   * - Wide-swing cascode biases (diode at the cascode's length and a higher
+       density, plus an rppd drop) and OTA PMOS sources, cascodes and tail at
+       half the density
+     - At the landed densities no bias voltage could leave 0.15 V on both
+       the PMOS source and cascode at the top of the swing at 3.0 V.
+   * - Rail clamp: hold timer and NOR second stage
+     - The plan's chain let go at tens of mA and fired again (section 5, L1).
+
+7. Review of the changes
+========================
+
+The changes of section 6 were reviewed by two reviewers with no part in
+them, one for the bias and one for the clamp, who worked cases with short
+simulations on the schematic (and on the extracted clamp where stated). The
+table below gives their findings.
+
+.. list-table:: Review of the changes after the landed design
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - V1
+     - A bias whose start-up pull-down is six times stronger leaves the
+       injector feeding 0.25 to 2.5 uA into the PTAT loop, while the summed
+       core current stays inside its band (10.4 to 11.5 uA), so startup
+       passed.
+     - moderate
+     - startup fails when the injector still carries more than 10 nA at the
+       end of the run; nominal it carries under 1 pA.
+     - startup at every corner; the same scratch bias now prints 999 at tt
+       and ss (254 nA and 1.1 uA).
+   * - V2
+     - settle_us read 0 at every corner, because the fixed bands follow
+       VDD/2 up the ramp and are met before it ends.
+     - minor
+     - settle_us is the settling to 1 % of the core current and 10 mV of the
+       outputs from their end values, and the end values are held to the
+       fixed bands.
+     - startup: 0.37 to 0.55 us after a 10 us ramp at the three corners.
+   * - V3
+     - With a cascode bias shorted to a rail startup can still pass at
+       3.3 V, because the feedback resistors hold the outputs at the input
+       common mode.
+     - minor
+     - None in startup. The headroom row fails on every such short tried
+       (-0.87 V, -0.76 V and two failed operating points), and the stability
+       rows on two of them.
+     - headroom_swing.
+   * - H1
+     - A +2 kV zap into INP of a chip powered at 3.6 V through 10 Ohm (ff,
+       85 C): the detector cannot see the edge above a settled supply, the
+       clamp gate stays at 5.7 mV, VDD-VSS reaches 4.97 V and the peak Vds
+       5.83 V, above the 5.3 V BVDSS. The landed clamp behaves the same.
+     - moderate
+     - Open. The specification's zap is on an unpowered chip, so no row
+       covers it; the datasheet states that the clamp does not act on a
+       powered rail.
+     - Not covered. A powered-zap bench and a detector that sees a fast
+       rise above the settled supply are left for later work.
+   * - H2
+     - A clamp fired by switching a powered supply on in 1 ns behind 10 to
+       100 Ohm re-fires up to 34 times at a 15 ns period while it lets go
+       (190 mA pulses at tt). The landed clamp re-fired 36 to 71 times.
+     - minor
+     - Open. It lets go within 3.5 us and draws leakage afterwards.
+     - step_fired_release; the re-fire count is not printed.
+   * - H3
+     - At ss, -40 C the hbm record ends with the clamp gate still at the
+       collapsed rail (0.51 V), and the bench took that as a release.
+     - minor
+     - hbm prints clamp_on_at_end; with a 12 us record the clamp drains the
+       floating rail at microamperes and never fires again.
+     - hbm (printed, no row).
+
+The reviewers found these holding: start-up from 100 us ramps, from ramps
+that stall at 0.9 to 1.5 V and from brown-outs to 0 to 2 V; no second
+operating point of the PTAT loop; the injector off in normal operation under
+mismatch; headroom (0.20 V or more) and THD under 10 mismatch samples at ss
+devices with fast passives, 85 C, 3.0 V; rated gate lengths; supply glitches
+and dips of 100 ns to 10 us at every corner, overshoots to 5.3 V, 10 us ramps
+that pause at 0.7 to 1.2 V, and zaps at 0.5 to 4 kV with no re-trigger,
+including 30 mismatch samples at 2 kV. Not reached: supplies with 5 to 20 nH
+of series inductance and ten of 38 -4 kV zaps returned through VDD, which
+stopped with "timestep too small"; of those that finished, the worst peak Vds
+was 6.93 V. Hot-plug ramps of 1 to 7 us draw up to 1.2 A for 0.85 us, as the
+landed clamp did.

@@ -49,54 +49,70 @@ The top level is `nampadbuffer` in cells/nampadbuffer.spice.
 The table below gives the worst figure of every row of the specification and
 of the project's own rows over the three sign-off corners (tt 3.3 V 27 C;
 ss 3.0 V -40 C with slow passives; ff 3.6 V 85 C with fast passives), from
-one whole `signoff run signoff/nampadbuffer.toml` on 2026-12-24. Every figure
-comes from the schematic (transistor-level SPICE cells with estimated wire
-loads); no block is drawn or extracted yet. HBM rows run at both 2 kV
-polarities, both pads and -40 and 85 C at each corner.
+one whole `bash .ci/run` on a clean clone on 2026-12-25 (`signoff run
+signoff/nampadbuffer.toml`, SIGNOFF OPEN with the model row open). Every
+bench simulates the rail clamp from its extracted layout (capacitance only)
+and the other blocks from their schematics, with estimated wire loads. HBM
+rows run at both 2 kV polarities, both pads and -40 and 85 C at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.90 V | ff, +2 kV, 85 C | met, schematic |
-| hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 2.03 V | ff, +2 kV, 85 C | met, schematic |
-| hbm_vddvss_4kv (stretch) | at most 5.5 V | 4.89 V | ff, +4 kV, 85 C | met, schematic |
-| clamp_leakage | at most 2 uA | 0.017 uA | ff | met, schematic |
-| ramp_current: 10 us VDD ramp | at most 5 mA | 0.0083 mA | ss | met, schematic |
-| function_typical: gain error | at most 10 % | 0.89 % | tt | met, schematic |
-| function: gain error | at most 10 % | 0.89 % | tt | met, schematic |
-| thd_gain1 | at most -70 dBc | -106.7 dBc | ff | met, schematic |
-| thd_gain1_mismatch (10 samples) | at most -70 dBc | -110.1 dBc | tt, sample 7 | met, schematic |
-| thd_gain1_80 (stretch) | at most -80 dBc | -106.7 dBc | ff | met, schematic |
-| thd_gain4 | at most -66 dBc | -100.3 dBc | ff | met, schematic |
-| noise_gain4: 10 Hz to 100 kHz | at most 30 uVrms | 16.6 uVrms | ff | met, schematic |
-| power | at most 5 mW | 3.18 mW | tt only | met, schematic |
-| stability_dm: phase margin | at least 60 deg | 77.8 deg | ss | met, schematic |
-| stability_cm: phase margin | at least 45 deg | 71.0 deg | ff | met, schematic |
-| startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.58 us | ss, 10 us ramp | met, schematic |
+| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.12 V | ss, +2 kV, 85 C | met, extracted clamp |
+| hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 1.87 V | ss, +2 kV, -40 C | met, extracted clamp |
+| hbm_vddvss_4kv (stretch) | at most 5.5 V | 2.87 V | ss, +4 kV, 85 C | met, extracted clamp |
+| clamp_leakage | at most 2 uA | 0.0145 uA | ff | met, extracted clamp |
+| ramp_current: 10 us VDD ramp | at most 5 mA | 0.0085 mA | ss | met, extracted clamp |
+| function_typical: gain error | at most 10 % | 0.89 % | tt | met |
+| function: gain error | at most 10 % | 0.99 % | ff | met |
+| thd_gain1 | at most -70 dBc | -113.8 dBc | ff | met |
+| thd_gain1_mismatch (10 samples) | at most -70 dBc | -114.1 dBc | tt, sample 5 | met |
+| thd_gain1_80 (stretch) | at most -80 dBc | -113.8 dBc | ff | met |
+| thd_gain4 | at most -66 dBc | -110.5 dBc | ss | met |
+| noise_gain4: 10 Hz to 100 kHz | at most 30 uVrms | 16.5 uVrms | ff | met |
+| power | at most 5 mW | 3.24 mW | tt only | met |
+| stability_dm: phase margin | at least 60 deg | 77.2 deg | ss | met |
+| stability_cm: phase margin | at least 45 deg | 71.9 deg | ss | met |
+| startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.55 us | ss, 10 us ramp | met |
 | model_hbm: model against transistors | at most 10 % | not measured | | pending: model not built |
-| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.48 V | ss, -2 kV, 85 C | met, schematic |
-| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.08 V | ss, -2 kV, 85 C | met, schematic |
-| hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.84 V | ss, -2 kV, 85 C | met, schematic |
-| hbm_rs_rise_2kv (project): Rs self-heating | at most 254 K | 76 K | ss, -2 kV, 85 C | met, schematic |
-| thd_cm_ripple (project): output CM ripple | at most 5 mV | 0.013 mV | ss | met, schematic |
-| hbm_vds_4kv (project, stretch) | at most 5.3 V | 5.27 V | ff, +4 kV, 85 C | met, schematic |
-| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.27 V | ss, -4 kV, 85 C | missed, schematic |
+| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.47 V | ss, -2 kV, 85 C | met |
+| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.03 V | ss, -2 kV, 85 C | met |
+| hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.84 V | ss, -2 kV, 85 C | met |
+| hbm_retrigger_2kv (project): clamp re-triggers | at most 0 | 0 | every corner | met |
+| hbm_vdd_retrigger_2kv (project): re-triggers, zap to VDD | at most 0 | 0 | every corner | met |
+| step_false_trigger (project): clamp gate, 0.6 V 1 ns step | at most 0.3 V | 0.012 V | ff | met |
+| step_fired_release (project): current after a powered fire | at most 2 uA | 0.015 uA | ff | met |
+| hbm_rs_rise_2kv (project): Rs self-heating | at most 254 K | 76 K | ss, -2 kV, 85 C | met |
+| thd_cm_ripple (project): output CM ripple | at most 5 mV | 0.017 mV | ss | met |
+| headroom_swing (project): OTA Vds above saturation, full swing | at least 0.15 V | 0.229 V | ss | met |
+| unpowered_pad_current (project): pad current, VDD off | at most 2 mA | 1.77 mA | ff | met |
+| hbm_vds_4kv (project, stretch) | at most 5.3 V | 5.03 V | ss, -4 kV, 85 C | met |
+| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.07 V | ss, -4 kV, 85 C | missed |
 
-The 4 kV row on VDD-VSS is met while V(PROT) misses the plan's 5.0 V budget
-and, in a crossing run with ss devices and fast passives, the peak Vds
-reaches 5.57 V, above the 5.3 V minimum BVDSS. The models have no avalanche,
-so 4 kV is not claimed.
+The worst 2 kV VDD-VSS figure comes from the zap itself: the peak of 2.12 V
+lies 2.7 ns into the discharge. The clamp now turns on once and holds until
+the rail has discharged, and it lets go with at most 0.41 mA of zap current
+left (before this change it let go at tens of mA and fired again up to 23
+times, which set the old worst figure of 2.90 V). At 4 kV, V(PROT) still
+misses the plan's 5.0 V budget on the negative zap through the pad path, so
+4 kV is not claimed.
 
-Closed-loop bandwidth is 0.67 MHz in gain 1 and 0.70 MHz in gain 4 (func,
-tt, schematic, same run). Runs outside sign-off at the crossed corners are in
-doc/crossings.rst; the review findings and what covers them are in
-doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+Every row is also met at the 16 crossed corners of crossings/crossings.toml
+except the 4 kV V(PROT) stretch row (6.14 V), including 100 kit-mismatch
+samples of the ramp with ff devices and slow passives (doc/crossings.rst,
+`make crossings` on 2026-12-25). Closed-loop bandwidth is 0.67 MHz in gain 1
+and 0.70 MHz in gain 4 (func, tt, same CI run). The review findings and what
+covers them are in doc/design_review.rst, and the failures met on the way in
+doc/failures.rst.
 
-The two plots below are written by `make plots` from the hbm and thd_g1
-benches at tt on the schematic.
+The plots below are written by `make plots` from the hbm and thd_g1 benches
+at tt, with the extracted rail clamp, and the layout picture by
+layout/rail_clamp.py.
 
 ![2 kV zap](doc/img/hbm_2kv.png)
 
 ![gain-1 spectrum](doc/img/thd_g1_spectrum.png)
+
+![rail clamp layout](doc/img/rail_clamp_layout.png)
 
 ## 4. Sign-off
 
@@ -104,9 +120,11 @@ benches at tt on the schematic.
 compares the project's copy of the locked limits. Only a run whose last line
 is SIGNOFF PASS is signed off. While items stand in signoff/pending the run
 ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL fails CI. The pending list
-names every part of the specification that is not built yet: the drawn and
-extracted rail clamp, the Verilog-A model with its agreement row, and the
-planted faults.
+names every part of the specification that is not built yet: the Verilog-A
+model with its agreement row, and the two planted circuit faults. The drawn
+rail clamp has its own configuration, signoff/rail_clamp.toml, which ends
+SIGNOFF PASS: the kit's DRC, LVS, extraction, the leakage row and a planted
+layout fault.
 
 ## 5. Use
 
