@@ -267,7 +267,8 @@ layout picture is written by layout/rail_clamp.py.
   5.0 V budget, and 6.14 V with ss devices and fast passives. The peak
   drain-source voltage at 4 kV is 5.03 V at the corners and 5.10 V at that
   crossing, against the 5.3 V minimum BVDSS, but a -4 kV zap returned through
-  VDD reached 6.93 V in a review run with ss devices and fast passives. 4 kV is not claimed.
+  VDD reached 6.93 V in a review run with ss devices and fast passives.
+  4 kV is not claimed.
 - The clamp does not act on a powered rail. A +2 kV zap into a chip powered
   at 3.6 V through 10 Ohm (ff, 85 C, review run) leaves the clamp gate at
   5.7 mV and drives the peak drain-source voltage to 5.83 V, above BVDSS.
