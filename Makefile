@@ -60,7 +60,7 @@ crossings: gds
 	$(SIM) $(CROSSINGS) func thd_g1 thd_g4 noise_g4 stab startup --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/crossings/buffer || status=1; \
 	$(PYTHON) -m nampad.tables --out doc/crossings.rst --title "nampadbuffer crossing runs" \
-	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d)" \
+	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d), rail clamp extracted, other blocks schematic" \
 	  "1. Pad protection=$(BUILD)/crossings/hbm" \
 	  "2. Rail clamp and unpowered pads=$(BUILD)/crossings/clamp" \
 	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
