@@ -15,6 +15,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG    = signoff/nampadbuffer.toml
 CLAMP     = signoff/rail_clamp.toml
 CROSSINGS = crossings/crossings.toml
+MODEL     = model/model.toml
 SIM       = signoff sim
 DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rail_clamp.py
 
@@ -22,7 +23,13 @@ DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 # device and passive crossings of the zap
 HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
-.PHONY: setup typ hbm thd crossings gds layout plots test signoff clean
+# sweeps of the behavioural model
+MODEL_KV   = 0.5,1,2,3,4,-0.5,-1,-2,-3,-4
+MODEL_PAD  = 1,2
+MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
+MODEL_G4   = 0,1
+
+.PHONY: setup typ hbm thd input crossings model gds layout plots test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -46,6 +53,10 @@ thd: gds
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
 	$(SIM) $(CONFIG) thd_g$(RANGE) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/thd/g$(RANGE)
 
+# pad capacitance and leakage at the sign-off corners, for the datasheet
+input: gds
+	$(SIM) $(CONFIG) input -j $(JOBS) --out $(BUILD)/input
+
 # ------------------------------------------------------------------------------
 # Crossed corners, outside sign-off
 # ------------------------------------------------------------------------------
@@ -64,6 +75,30 @@ crossings: gds
 	  "1. Pad protection=$(BUILD)/crossings/hbm" \
 	  "2. Rail clamp and unpowered pads=$(BUILD)/crossings/clamp" \
 	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Behavioural model records, outside sign-off
+# ------------------------------------------------------------------------------
+# The cards are fitted at tt_3v30_27c, and model/model.toml reads them and the
+# compiled model from build/model. Both sweeps run even when the fit or one
+# sweep fails, so that doc/model.rst holds the failures too; the target fails
+# afterwards.
+model: gds
+	@status=0; \
+	mkdir -p $(BUILD)/model; \
+	rm -f $(BUILD)/model/cards_tt.inc $(BUILD)/model/nampadbuffer.osdi; \
+	$(SIM) $(CONFIG) model --corner tt_3v30_27c -j $(JOBS) --out $(BUILD)/model/fit || status=1; \
+	cp $(BUILD)/model/fit/spec/model/tt_3v30_27c/model_cards.inc $(BUILD)/model/cards_tt.inc || exit 1; \
+	openvaf model/nampadbuffer.va -o $(BUILD)/model/nampadbuffer.osdi || exit 1; \
+	$(SIM) $(MODEL) model_thd --corner tt_3v30_27c --at freq=$(MODEL_FREQ) --at g4=$(MODEL_G4) \
+	  -j $(JOBS) --out $(BUILD)/model/thd || status=1; \
+	$(SIM) $(MODEL) model_hbm --corner tt_3v30_27c --at kv=$(MODEL_KV) --at pad=$(MODEL_PAD) \
+	  -j $(JOBS) --out $(BUILD)/model/hbm || status=1; \
+	$(PYTHON) -m nampad.records --out doc/model.rst --images doc/img \
+	  --run "make model on $$(date -u +%Y-%m-%d)" \
+	  --thd $(BUILD)/model/thd --freq $(MODEL_FREQ) --g4 $(MODEL_G4) \
+	  --hbm $(BUILD)/model/hbm --kv $(MODEL_KV) --pad $(MODEL_PAD) || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

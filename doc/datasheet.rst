@@ -21,10 +21,38 @@ The rail clamp is drawn (layout/rail_clamp.py, 167 um by 231 um) and passes
 the kit's DRC and LVS. Every figure in this datasheet comes from ngspice 45
 with the kit's models, on the extracted rail clamp (capacitance only) and the
 schematics of the other blocks (transistor-level SPICE cells with estimated
-wire loads, ESD-bus resistance and substrate PNP), unless it says otherwise.
-The Verilog-A model is not built yet.
+wire loads, ESD-bus resistance and substrate PNP), unless it says that it
+comes from the Verilog-A model (section 9).
 
-2. Operating conditions
+2. Pins
+=======
+
+The top level is the subcircuit nampadbuffer in cells/nampadbuffer.spice, with
+the pins below.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - pads, 1.65 V common mode, 2 Vpp differential full scale in gain 1
+   * - OUTP, OUTN
+     - output
+     - to the ADC, 5 pF each, common mode VDD/2
+   * - G4
+     - input
+     - static range pin, high selects gain 4
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+The amplifier inverts, so each half's feedback returns to the opposite output
+and OUTP - OUTN equals the gain times INP - INN.
+
+3. Operating conditions
 =======================
 
 The IP is specified over the conditions below.
@@ -63,7 +91,7 @@ The IP is specified over the conditions below.
      -
      - pF
 
-3. Electrical characteristics
+4. Electrical characteristics
 =============================
 
 The tables below give the worst figure over the three sign-off corners
@@ -187,29 +215,56 @@ polarities, both pads and -40 and 85 C at every corner.
      - 0.015 uA (ff)
      - at most 2 uA (project)
 
-4. Rail clamp
-=============
+5. Input characteristics
+========================
 
-The clamp is a 3.5 mm NMOS driven through an inverter, a NOR and an inverter
-by an rppd and cap_cmim detector of 1.1 us. A follower charges a hold node
-(2 pF, 750 kOhm, 1.5 us) to the peak of VDD less one threshold while the
-detector fires, and the NOR keeps the clamp on while the hold node stays
-within a threshold of the falling rail. After a zap the clamp therefore turns
-on once and holds until the rail has discharged. In the CI run above it lets
-go with at most 0.41 mA of zap current left, 1.2 to 1.9 us after the zap at
-85 C and about 2.0 us at tt and 27 C (hbm runs of the clamp's design). At -40 C the record of
-4 us ends with the gate still at the collapsed rail, where the clamp drains
-the floating rail at microamperes and never fires again.
+Each pad presents the coupling capacitors of its two protection devices
+(about 14 and 19 pF behind the gate resistors), the junctions of Rs and the
+drains, and the buffer's 50 kOhm input resistor into its virtual ground. A
+sensor with a high source impedance must drive this load. The table below
+gives the capacitance and parallel resistance of INP at 20 kHz, driven alone
+at 1.65 V with INN held at 1.65 V through 1 kOhm, and the DC current that the
+pad protection draws at three input voltages with PROT open (a positive
+current flows into the pad). The figures come from ``make input``
+(benches/input.sp) on 2026-12-25, at the three sign-off corners, with the
+extracted rail clamp and the other blocks as schematics.
 
-On a powered rail the hold node sits a threshold or more below VDD, so the
-NOR acts as an inverter and the clamp cannot latch. A clamp fired by a supply
-switched on in 1 ns lets go within 0.4 to 0.7 us by itself.
+.. list-table:: Pad input impedance and leakage
+   :header-rows: 1
 
-The drawn clamp measures 167 um by 231 um. The VDD and VSS buses are two
-17.5 um Metal2 strips each, sized for 2.7 A for 150 ns, and every part of the
-clamp's N+ lies within 12.6 um of a substrate tie (layout/rules.py).
+   * - Corner
+     - Capacitance, 20 kHz
+     - Parallel resistance, 20 kHz
+     - Leakage at 0.65 V
+     - Leakage at 1.65 V
+     - Leakage at 2.65 V
+   * - tt 3.3 V 27 C
+     - 39.7 pF
+     - 67.0 kOhm
+     - -0.23 nA
+     - -0.12 nA
+     - -0.10 nA
+   * - ss 3.0 V -40 C
+     - 43.4 pF
+     - 72.7 kOhm
+     - 0.06 pA
+     - 0.10 pA
+     - 0.16 pA
+   * - ff 3.6 V 85 C
+     - 36.1 pF
+     - 61.2 kOhm
+     - -43.3 nA
+     - -26.1 nA
+     - -20.9 nA
 
-5. Operation with VDD off
+The parallel resistance is about 50 kOhm / 0.75, because with one pad driven
+both summing nodes move by a quarter of the input while the output common
+mode is held. With both pads driven in antiphase each pad sees the 50 kOhm
+resistor alone. The leakage at ff and 85 C flows out of the pad, so the current that reaches
+PROT from VDD through the GCPMOS and its drain exceeds what the GCNMOS passes
+to VSS.
+
+6. Operation with VDD off
 =========================
 
 A pad driven above VDD feeds the rail through the GCPMOS channel and drain,
@@ -243,52 +298,283 @@ through its drain junction, and 0.83 mA of it leaves into the substrate
 through the vertical PNP, so the channel is kept and the source resistance
 bounds the current.
 
-6. Plots
-========
+7. Rail clamp
+=============
 
-The plots below are written by ``make plots`` from the hbm and thd_g1 benches
-at tt, with the extracted rail clamp and the other blocks as schematics. The
-layout picture is written by layout/rail_clamp.py.
+The clamp is a 3.5 mm NMOS driven through an inverter, a NOR and an inverter
+by an rppd and cap_cmim detector of 1.1 us. A follower charges a hold node
+(2 pF, 750 kOhm, 1.5 us) to the peak of VDD less one threshold while the
+detector fires, and the NOR keeps the clamp on while the hold node stays
+within a threshold of the falling rail. After a zap the clamp therefore turns
+on once and holds until the rail has discharged. In the CI run above it lets
+go with at most 0.41 mA of zap current left, 1.2 to 1.9 us after the zap at
+85 C and about 2.0 us at tt and 27 C (hbm runs of the clamp's design). At -40 C the record of
+4 us ends with the gate still at the collapsed rail, where the clamp drains
+the floating rail at microamperes and never fires again.
+
+On a powered rail the hold node sits a threshold or more below VDD, so the
+NOR acts as an inverter and the clamp cannot latch. A clamp fired by a supply
+switched on in 1 ns lets go within 0.4 to 0.7 us by itself.
+
+The drawn clamp measures 167 um by 231 um. The VDD and VSS buses are two
+17.5 um Metal2 strips each, sized for 2.7 A for 150 ns, and every part of the
+clamp's N+ lies within 12.6 um of a substrate tie (layout/rules.py).
+
+8. HBM rating
+=============
+
+The IP is rated at 2 kV human-body model on an unpowered chip, into either
+pad at either polarity, returned through VSS or through VDD. Every 2 kV row
+of section 4 is met at the three sign-off corners at -40 and 85 C, and at the
+crossed corners of doc/crossings.rst. The rating rests on the budgets below,
+which the kit's models cannot check by themselves, because they have no
+avalanche or snapback. The worst figures are those of section 4.
+
+.. list-table:: 2 kV budgets
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Reason
+   * - Peak VDD-VSS
+     - 5.0 V
+     - the specification's limit
+   * - Peak V(PROT)
+     - 4.5 V
+     - keeps the buffer input and the pad devices below BVDSS
+   * - Peak drain-source voltage of every hv device, VSS or VDD return
+     - 5.3 V
+     - the minimum BVDSS of both hv devices
+   * - Rs self-heating
+     - 254 K
+     - the plan's 4.4 mA/um ceiling for Rs, in the rppd's thermal model
+
+4 kV is not claimed. The locked 4 kV VDD-VSS stretch row is met, but the peak
+V(PROT) of section 4 misses its 5.0 V budget on a -4 kV zap, and a -4 kV zap
+returned through VDD reached 6.93 V across a pad device in a review run with
+ss devices and fast passives, above BVDSS.
+
+The rating does not cover a powered chip. With VDD held at 3.6 V through
+10 Ohm, the detector sees no edge, the clamp stays off and a +2 kV zap drives
+a pad device's drain-source voltage to 5.83 V (review run, ff, 85 C).
+
+Zap currents of about an ampere lie beyond the range over which the kit's
+models are validated, so every ESD figure in this datasheet, from the
+transistors and from the model alike, is an extrapolation of those models.
+Above about 2 mA the kit's drain junctions turn linear, so in simulation a
+zap is carried by the channels that gate coupling turns on.
+
+9. Behavioural model
+====================
+
+model/nampadbuffer.va is a Verilog-A model of the IP for OpenVAF, and
+model/nampadbuffer.spice connects its blocks as the transistor top level
+does, with the same 0.5 Ohm bus estimates. Every switching action is a smooth
+function of the node voltages, because OpenVAF is continuous-time only. The
+model contains the blocks below.
+
+.. list-table:: Model blocks
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - nampad_esd_pad (model/esd_pad.va)
+     - Rs; the GCNMOS and GCPMOS as EKV channels (weak to strong inversion,
+       mobility loss, velocity saturation) whose gates couple to PROT through
+       Cc and return through Rg; the gate clamps; the N+ drain junction; the
+       P+ drain as two junction branches whose substrate PNP share falls with
+       current; PROT and rail capacitance
+   * - nampad_rail_clamp (model/rail_clamp.va)
+     - the RC detector and the chain's trip point as a share of VDD; the hold
+       timer (follower, capacitor and resistor) and the NOR that keeps the
+       clamp on while the hold node stays within a threshold of the falling
+       rail; a driver whose conductance grows with VDD; the clamp as an EKV
+       channel with its drain junction; rail capacitance
+   * - nampad_buffer (model/buffer.va)
+     - the input and feedback resistors and capacitors of each range, a
+       transconductance OTA with output resistance and capacitance, a tanh
+       input limit and a cubic output term, the output common mode, and the
+       supply current with its turn-on
+
+The model bench (``signoff sim signoff/nampadbuffer.toml model``, command
+``python3 -m nampad.model``) sets every parameter at the corner it runs at,
+from transistor runs of the blocks through the corner's netlist, with the
+extracted rail clamp: DC sweeps of the pad channels at forced gate voltages in
+weak and strong inversion and of the pad junctions, an .ac run for the gate
+coupling and the input capacitance, the clamp's I-V with its gate driven, its
+gate delay after supply steps of 1 to 4 V, a powered edge for the detector
+and hold timer, a falling rail for the hold release, .ac runs for the rail
+capacitance and a DC sweep of VDD for the supply current. The buffer is fitted
+to .ac runs and DC transfers of the transistor buffer in both ranges. The
+bench then zaps the model and the transistors with the same 2 kV tester into
+INP, VSS returned and VDD floating. Its figures are named by their source
+(fit\_, model\_, transistor\_).
+
+The table below gives the agreement at each sign-off corner from the CI run of
+2026-12-25 (row model_hbm, at most 10 %). The -2 kV figures are printed beside
+it and judge nothing.
+
+.. list-table:: Model against transistors, 2 kV zap into INP
+   :header-rows: 1
+
+   * - Figure
+     - tt 3.3 V 27 C
+     - ss 3.0 V -40 C
+     - ff 3.6 V 85 C
+   * - Peak VDD-VSS, transistors
+     - 1.911 V
+     - 1.910 V
+     - 1.893 V
+   * - Peak VDD-VSS, model
+     - 1.953 V
+     - 1.976 V
+     - 1.907 V
+   * - Error (model_hbm)
+     - 2.2 %
+     - 3.5 %
+     - 0.7 %
+   * - Peak V(PROT), transistors / model
+     - 3.35 / 3.50 V
+     - 3.37 / 3.52 V
+     - 3.30 / 3.45 V
+   * - -2 kV peak VDD-VSS, transistors / model
+     - 1.01 / 1.07 V
+     - 1.12 / 1.10 V
+     - 0.91 / 1.02 V
+   * - -2 kV peak V(PROT), transistors / model
+     - 3.67 / 4.04 V
+     - 3.63 / 4.03 V
+     - 3.68 / 4.05 V
+
+The same run gives the fitted figures below. The detector time constant is
+held by the project row model_detector_tau (0.8 to 1.6 us), which catches a
+detector resistor drawn at half its length.
+
+.. list-table:: Fitted figures (CI run, extracted clamp)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Detector time constant
+     - 1.15 us
+     - 1.37 us
+     - 0.95 us
+   * - Chain trip point, share of VDD
+     - 0.32
+     - 0.37
+     - 0.28
+   * - Hold time constant
+     - 1.64 us
+     - 1.94 us
+     - 1.36 us
+   * - Hold release, VDD above the hold node
+     - 1.24 V
+     - 1.24 V
+     - 1.25 V
+   * - Gate coupling capacitance, GCNMOS / GCPMOS
+     - 13.8 / 19.2 pF
+     - 15.0 / 21.1 pF
+     - 12.5 / 17.3 pF
+   * - Buffer gain, gain 1 / gain 4, transistors
+     - 0.9920 / 3.9647
+     - 0.9949 / 3.9690
+     - 0.9901 / 3.9604
+   * - Buffer gain, gain 1 / gain 4, model
+     - 0.9920 / 3.9647
+     - 0.9949 / 3.9689
+     - 0.9901 / 3.9604
+   * - Bandwidth at PROT, gain 1 / gain 4, transistors
+     - 0.755 / 0.799 MHz
+     - 0.630 / 0.662 MHz
+     - 0.922 / 0.986 MHz
+   * - Bandwidth at PROT, gain 1 / gain 4, model
+     - 0.756 / 0.794 MHz
+     - 0.631 / 0.656 MHz
+     - 0.923 / 0.981 MHz
+
+``make model`` runs the long records on the model with the cards fitted at
+tt_3v30_27c and writes doc/model.rst with the two sweep plots of section 10.
+The table below summarises its THD sweep (2 Vpp differential output, 1 kOhm
+sources) beside transistor runs of the same deck at three frequencies in
+gain 1 (``signoff sim`` at tt, 2026-12-25, extracted clamp, other blocks as
+schematics).
+
+.. list-table:: THD against frequency, tt
+   :header-rows: 1
+
+   * - Frequency
+     - Model, gain 1
+     - Model, gain 4
+     - Transistors, gain 1
+   * - 1 to 50 kHz
+     - -115.1 to -115.2 dBc
+     - -112.1 to -112.2 dBc
+     -
+   * - 200 kHz
+     - -116.8 dBc
+     - -113.4 dBc
+     - -103.9 dBc
+   * - 500 kHz
+     - -108.1 dBc
+     - -116.1 dBc
+     - -105.6 dBc
+   * - 1 MHz
+     - -69.1 dBc
+     - -97.4 dBc
+     - -62.8 dBc
+
+Up to 50 kHz the model's THD is set by its buffer, whose third harmonic from
+the DC transfer lies within 0.3 dB of the transistor buffer's at every corner
+(model_hd3 and transistor_hd3 of the model bench). At 20 kHz the model gives
+-115.1 dBc in gain 1 against -114.7 dBc from the transistors through the pads
+(thd_g1, tt, CI run). Above 100 kHz the pads' coupled gates reach weak
+inversion and the model reads 2.5 to 12.9 dB lower than the transistors, so
+its THD there is an indication only.
+
+The HBM sweep of doc/model.rst (0.5 to 4 kV, both pads and polarities) gives
+a peak VDD-VSS of 2.43 V and a V(PROT) of 5.00 V at +4 kV, and a clamp on-time
+of 1.94 us at +2 kV. The transistors give a worst 4 kV VDD-VSS of 2.69 V at tt
+over both polarities, pads and temperatures, and let the clamp go about
+2.0 us after a 2 kV zap at tt and 27 C.
+
+10. Plots
+=========
+
+The first two plots are written by ``make plots`` from the hbm and thd_g1
+benches at tt, with the extracted rail clamp and the other blocks as
+schematics. The two sweeps come from the model (``make model``, section 9),
+and the layout picture is written by layout/rail_clamp.py.
 
 .. image:: img/hbm_2kv.png
 
 .. image:: img/thd_g1_spectrum.png
 
+.. image:: img/model_thd_sweep.png
+
+.. image:: img/model_hbm_sweep.png
+
 .. image:: img/rail_clamp_layout.png
 
-7. Limitations
-==============
+11. Limitations
+===============
 
-- Zap currents of about an ampere lie beyond the range over which the kit's
-  models were validated, so every ESD figure is an extrapolation. The models
-  have no avalanche or snapback, and above about 2 mA their drain junctions
-  are linear, so a zap is carried by channels alone in simulation.
-- At 4 kV the peak V(PROT) reaches 6.07 V (-4 kV at ss and 85 C) against the
-  5.0 V budget, and 6.14 V with ss devices and fast passives. The peak
-  drain-source voltage at 4 kV is 5.03 V at the corners and 5.10 V at that
-  crossing, against the 5.3 V minimum BVDSS, but a -4 kV zap returned through
-  VDD reached 6.93 V in a review run with ss devices and fast passives.
-  4 kV is not claimed.
-- The clamp does not act on a powered rail. A +2 kV zap into a chip powered
-  at 3.6 V through 10 Ohm (ff, 85 C, review run) leaves the clamp gate at
-  5.7 mV and drives the peak drain-source voltage to 5.83 V, above BVDSS.
-  HBM protection is stated for the unpowered chip only.
 - A supply switched on in 1 to 7 us fires the clamp, which then draws up to
   1.2 A for about 0.85 us (1 us ramp) or 45 mA (7 us ramp) before it lets go.
   Ramps of 10 us or slower draw microamperes.
 - The gate clamps hold the coupled gates at their rails during a zap, so the
   pad devices see up to about 5 V from gate to source at 4 kV and 3.7 V at
-  2 kV. hbm prints this figure; no budget is set yet.
+  2 kV. hbm prints this figure; no budget is set.
 - 3.6 V exceeds the kit's 3.3 V gate rating. Every device has the length at
   which the kit rates 3.3 V on the gate (NMOS 0.6 um, PMOS 0.5 um or longer);
   the top of the supply range is an overstress of that rating.
-- The pad devices limit the input slew rate to a few volts per microsecond at
-  ff and 85 C. This was estimated by hand in the plan's review and has not
-  been simulated; it is harmless at 20 kHz.
+- Fast input signals couple onto the pad devices' gates, so the THD through
+  the pads rises steeply above 500 kHz (section 9).
 - The GCPMOS drain in its n-well is a vertical PNP into the substrate. The
   top level carries it as a pnpMPA estimate. A pad driven above VDD injects
   current into the substrate, and the pad layout needs double guard rings.
   The bias reference returns a few microamperes of pnpMPA collector current
   into the substrate.
-- The pads present about 40 pF each at 20 kHz (tt, a first measurement),
-  which a high-impedance sensor must drive.
+- Only the rail clamp is drawn. The pads, the buffer and the bus are
+  schematics with estimated wire loads, ESD-bus resistance and substrate PNP.

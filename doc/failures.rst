@@ -254,3 +254,77 @@ and signing it off with ``signoff run signoff/rail_clamp.toml``.
      - The test parser read the rule's width (0.39) instead of the measured
        space.
      - The check prints the measured figure after a colon.
+
+5. Model
+========
+
+The notes below were met while fitting model/nampadbuffer.va with the model
+bench (``signoff sim signoff/nampadbuffer.toml model``) at tt_3v30_27c.
+
+.. list-table:: Model failures
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OpenVAF refused the shared device functions
+     - Verilog-A analog functions are module scoped, and limexp may not be
+       called inside one.
+     - Every module includes model/devices.va, and the functions clip their
+       exponents by hand.
+   * - the gate clamps fitted with the wrong sign, and the N+ drain junction
+       fitted to the gate clamp's current
+     - With the coupled gate forced to PROT, the gate clamp conducts from VSS
+       into the forcing source, and that current leaves through VSS beside
+       the junction's.
+     - Junction currents are read at the PROT source, and the gate clamp
+       current is the forcing source's current less that of the gate
+       resistor.
+   * - one junction fitted the P+ drain at 40 % error near 1 V
+     - The P+ drain and the substrate PNP have a soft knee between 0.7 and
+       1.2 V, which a single junction with series resistance follows only
+       with an emission coefficient at its bound.
+     - Two junction branches in parallel, and a substrate share that falls
+       with the square root of the current.
+   * - the channel fit of the pull-down came out 16 % low at the zap's
+       operating point
+     - The channel current was the VSS current less the fitted PNP share, so
+       every junction error landed in it.
+     - The channel is swept with VDD at 5.5 V, where both P+ junctions are
+       reverse biased and PROT carries the channel current alone.
+   * - the clamp's dynamics fitted to a 5 V spike and missed the plateau by
+       0.5 V
+     - A 2 kV zap straight onto the bare clamp charges about 2 pF for the
+       first half nanosecond, so the fit chased a spike that the loaded rail
+       of the whole circuit never shows.
+     - The driver is fitted to the gate delay after supply steps of 1 to 4 V,
+       and the rail capacitance comes from .ac runs of the clamp and of the
+       whole circuit.
+   * - the model zap warned of a singular matrix at its first point
+     - The driver's conductance goes to zero with the supply, which leaves the
+       clamp gate with only its capacitor at zero volts.
+     - 1 nS holds the gate to VSS.
+   * - the pad channel fits read tens of microamperes at a grounded gate
+     - The buffer's 50 kOhm input resistor carries current between PROT and
+       the summing node, which the PROT source measures with the pad's.
+     - The summing node follows PROT in the channel and junction sweeps, so
+       the resistor carries nothing.
+   * - the model's floating VDD sat at -0.19 V before the zap
+     - The buffer drew its constant supply current from a rail that nothing
+       charges.
+     - The supply current turns on with VDD as the transistor buffer's does
+       (half current near 1.45 V at tt), fitted from a DC sweep of VDD.
+   * - the model's rail collapsed to zero 1.3 us after a zap, where the
+       transistors hold about 0.5 V while the zap's tail drains
+     - The clamp gate stayed at 0.65 V while VDD fell below it, because the
+       driver's conductance was set by VDD alone and the clamp then drained
+       the rail.
+     - The pull-up's drive is set by the higher of VDD and the gate, with a
+       weak-inversion tail of 0.15 V, and the clamp channel is fitted along
+       the line where its gate equals VDD.
+   * - the model's -2 kV peak VDD-VSS read 64 % above the transistors'
+     - The clamp's drain junction had been left out, so a rail driven below
+       VSS found only the reverse channel.
+     - The junction is fitted from the clamp's I-V down to VDD of -2 V, after
+       the reverse channel is taken off.
