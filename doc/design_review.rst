@@ -308,10 +308,11 @@ extracted.
        within 50 mV of VDD/2, the differential output within 20 mV of zero
        and the core current within 20 % of its 10 uA design value, and it
        judges settling against the same bands.
-     - startup at every corner and crossing, 10 us and 1 ms ramps. A scratch
-       copy of fd_ota with the trim gates on VSS prints 999 at the three
-       corners (common mode 1.0 to 1.7 V off), and a scratch bias without
-       its injector prints 999.
+     - startup at every corner and crossing, 10 us and 1 ms ramps. The
+       planted fault open_trim_leg (tests/faults/open_trim_leg.patch) puts the
+       trim gates on VSS in a copy at every sign-off run, and startup prints
+       999 at the three corners and both ramps (common mode 1.0 to 1.7 V
+       off). A scratch bias without its injector prints 999.
    * - L4
      - ff, 85 C, INP at 2.15 V and INN at 1.15 V through 1 kOhm with VDD off:
        INP delivers 1.77 mA through the GCPMOS into a VDD held at 0 V, and a

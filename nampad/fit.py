@@ -291,19 +291,24 @@ def fit_decay(time, value):
     return -1.0 / slope
 
 
-def crossing(time, value, level, falling=True, after=0.0):
-    """First time after AFTER at which VALUE crosses LEVEL, interpolated."""
+def crossing(time, value, level, falling=True, after=0.0, last=False):
+    """First (or LAST) time after AFTER at which VALUE crosses LEVEL, interpolated."""
     time, value = _checked(time, value)
     level = np.broadcast_to(np.asarray(level, dtype=float), value.shape)
     above = value > level
+    found = None
     for k in range(1, len(time)):
         if time[k] <= after:
             continue
         if (above[k - 1] and not above[k]) if falling else (not above[k - 1] and above[k]):
             share = (level[k - 1] - value[k - 1]) / ((value[k] - value[k - 1])
                                                      - (level[k] - level[k - 1]))
-            return time[k - 1] + share * (time[k] - time[k - 1])
-    raise FitError(f"no {'falling' if falling else 'rising'} crossing")
+            found = time[k - 1] + share * (time[k] - time[k - 1])
+            if not last:
+                return found
+    if found is None:
+        raise FitError(f"no {'falling' if falling else 'rising'} crossing")
+    return found
 
 
 # ------------------------------------------------------------------------------

@@ -405,9 +405,16 @@ def fit_clamp(data, ut):
     card["tau_hold"] = fit.fit_decay(time[tail], hold[tail])
 
     # where the hold timer lets go of a falling rail
+    # The gate's last fall above 0.3 V of rail is taken, because a short
+    # detector lets the clamp go before the rail starts to fall.
     run = data["clamp_release"]
-    time, supply, hold, gate = run["time"], run["v(VDD)"], run["v(xclamp.hold)"], run["v(xclamp.gate)"]
-    off = fit.crossing(time, gate, 0.5 * supply, falling=True, after=300e-9)
+    live = run["v(VDD)"] > 0.3
+    low = ~live & (run["time"] > 300e-9)
+    if low.any():
+        live[np.argmax(low):] = False
+    time, supply = run["time"][live], run["v(VDD)"][live]
+    hold, gate = run["v(xclamp.hold)"][live], run["v(xclamp.gate)"][live]
+    off = fit.crossing(time, gate, 0.5 * supply, falling=True, after=2e-9, last=True)
     card["vhold"] = float(np.interp(off, time, supply - hold))
     return card
 

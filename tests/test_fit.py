@@ -89,6 +89,13 @@ def test_crossing_interpolates():
         fit.crossing(time, np.array([2.0, 1.0, 0.0]), 0.5, falling=False)
 
 
+def test_crossing_takes_the_last_fall():
+    time = np.arange(5.0)
+    value = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
+    assert fit.crossing(time, value, 0.5) == pytest.approx(0.5)
+    assert fit.crossing(time, value, 0.5, last=True) == pytest.approx(2.5)
+
+
 # ------------------------------------------------------------------------------
 # Agreement
 # ------------------------------------------------------------------------------
