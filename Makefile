@@ -8,6 +8,7 @@ JOBS   ?= $(shell nproc)
 KV     ?= 2
 PIN    ?= INP
 RANGE  ?= 1
+FREQ   ?=
 TEMP   ?=
 
 PDK_ROOT ?= /opt/pdk
@@ -49,9 +50,15 @@ hbm: gds
 	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at to_vdd=0 \
 	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)
 
+# FREQ (a comma list) runs thd_freq there instead of the 20 kHz row bench
 thd: gds
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
-	$(SIM) $(CONFIG) thd_g$(RANGE) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/thd/g$(RANGE)
+	if [ -n "$(FREQ)" ]; then \
+	  $(SIM) $(CONFIG) thd_freq --corner $(CORNER) --at freq=$(FREQ) --at g4=$$(( $(RANGE) / 4 )) \
+	    -j $(JOBS) --out $(BUILD)/thd/freq_g$(RANGE); \
+	else \
+	  $(SIM) $(CONFIG) thd_g$(RANGE) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/thd/g$(RANGE); \
+	fi
 
 # pad capacitance and leakage at the sign-off corners, for the datasheet
 input: gds

@@ -471,7 +471,7 @@ detector resistor drawn at half its length.
      - 1.36 us
    * - Hold release, VDD above the hold node
      - 1.24 V
-     - 1.24 V
+     - 1.23 V
      - 1.25 V
    * - Gate coupling capacitance, GCNMOS / GCPMOS
      - 13.8 / 19.2 pF
@@ -496,9 +496,11 @@ detector resistor drawn at half its length.
 
 ``make model`` runs the long records on the model with the cards fitted at
 tt_3v30_27c and writes doc/model.rst with the two sweep plots of section 10.
-The table below summarises its THD sweep (2 Vpp differential output, 1 kOhm
-sources) beside transistor runs of the same deck at three frequencies in
-gain 1 (``signoff sim`` at tt, 2026-12-25, extracted clamp, other blocks as
+The table below summarises its THD sweep (benches/model_thd.sp, 2 Vpp
+differential output, 1 kOhm sources) beside the transistors, from the
+sign-off rows at 20 kHz (CI run) and from the same record on the transistor
+circuit above 100 kHz (``make thd RANGE=1 FREQ=2e5,5e5,1e6`` and RANGE=4,
+benches/thd_freq.sp, tt, 2026-12-25, extracted clamp, other blocks as
 schematics).
 
 .. list-table:: THD against frequency, tt
@@ -506,31 +508,35 @@ schematics).
 
    * - Frequency
      - Model, gain 1
-     - Model, gain 4
      - Transistors, gain 1
+     - Model, gain 4
+     - Transistors, gain 4
    * - 1 to 50 kHz
      - -115.1 to -115.2 dBc
+     - -114.7 dBc at 20 kHz
      - -112.1 to -112.2 dBc
-     -
+     - -112.2 dBc at 20 kHz
    * - 200 kHz
      - -116.8 dBc
-     - -113.4 dBc
      - -103.9 dBc
+     - -113.4 dBc
+     - -103.4 dBc
    * - 500 kHz
      - -108.1 dBc
-     - -116.1 dBc
      - -105.6 dBc
+     - -116.1 dBc
+     - -102.9 dBc
    * - 1 MHz
      - -69.1 dBc
-     - -97.4 dBc
      - -62.8 dBc
+     - -97.4 dBc
+     - -96.1 dBc
 
 Up to 50 kHz the model's THD is set by its buffer, whose third harmonic from
 the DC transfer lies within 0.3 dB of the transistor buffer's at every corner
-(model_hd3 and transistor_hd3 of the model bench). At 20 kHz the model gives
--115.1 dBc in gain 1 against -114.7 dBc from the transistors through the pads
-(thd_g1, tt, CI run). Above 100 kHz the pads' coupled gates reach weak
-inversion and the model reads 2.5 to 12.9 dB lower than the transistors, so
+(model_hd3 and transistor_hd3 of the model bench). Above 100 kHz the pads'
+coupled gates reach weak inversion and the buffer's distortion grows with
+the output, and the model reads 1.3 to 13.2 dB lower than the transistors, so
 its THD there is an indication only.
 
 The HBM sweep of doc/model.rst (0.5 to 4 kV, both pads and polarities) gives

@@ -112,7 +112,11 @@ crossing runs are those of ``make crossings`` (doc/crossings.rst).
      - The pad devices limit the input slew rate.
      - moderate
      - Stated in the datasheet; the model sweeps THD against frequency.
-     - Not built: the model and the datasheet are pending.
+     - make model sweeps THD from 1 kHz to 1 MHz on the model, and transistor
+       runs of the same record (make thd FREQ=...) at tt in gain 1 give
+       -103.9, -105.6 and -62.8 dBc at 200 kHz, 500 kHz and 1 MHz
+       (datasheet, section 9). The model reads 1.3 to 13.2 dB lower there.
+       The slew rate itself is not measured.
 
 2. Cases from a second review
 =============================

@@ -128,27 +128,12 @@ def pad_runs(corner):
         nested(data, name, inner[1], outer[1] if outer else (0.0, 0.0, 1.0))
 
     # gate coupling and input capacitance, powered, PROT and INP at mid-rail
-    body = f"""
-Vdd   VDD 0 {{vdd}}
-Vss   VSS 0 0
-Vinp  INP 0 dc 1.65 ac 1
-Vinn  INN 0 1.65
-RG4   G4  VSS 10k
-Cout_p OUTP VSS 5p
-Cout_n OUTN VSS 5p
-xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer
-.options reltol=1e-4
-.ac dec 20 1k 1g
-.control
-set num_threads=1
-run
-let in_current = -i(vinp)
-let couple_n = v(xdut.xpadp.gate_n) / v(xdut.prot_p)
-let couple_p = (v(xdut.xpadp.gate_p) - v(vdd)) / v(xdut.prot_p)
-{save("real(in_current)", "imag(in_current)", "real(couple_n)", "imag(couple_n)",
-      "real(couple_p)", "imag(couple_p)").format(name="pad_ac")}
-.endc
-"""
+    body = input_ac_body(
+        "xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer", "dec 20 1k 1g", "pad_ac",
+        "let couple_n = v(xdut.xpadp.gate_n) / v(xdut.prot_p)\n"
+        "let couple_p = (v(xdut.xpadp.gate_p) - v(vdd)) / v(xdut.prot_p)",
+        ("real(in_current)", "imag(in_current)", "real(couple_n)", "imag(couple_n)",
+         "real(couple_p)", "imag(couple_p)"))
     data["pad_ac"] = decks.run(corner, "pad_ac", body, includes=top)["pad_ac"]
 
     # supply current against VDD, inputs at mid-rail
@@ -178,6 +163,29 @@ let supply_current = -i(vdd)
     body = rail_ac_body("xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer", "rail_ac")
     data["rail_ac"] = decks.run(corner, "rail_ac", body, includes=top)["rail_ac"]
     return data
+
+
+def input_ac_body(instance, sweep, name, lets, vectors):
+    """INP driven at mid-rail with an .ac source, the chip powered."""
+    return f"""
+Vdd   VDD 0 {{vdd}}
+Vss   VSS 0 0
+Vinp  INP 0 dc 1.65 ac 1
+Vinn  INN 0 1.65
+RG4   G4  VSS 10k
+Cout_p OUTP VSS 5p
+Cout_n OUTN VSS 5p
+{instance}
+.options reltol=1e-4
+.ac {sweep}
+.control
+set num_threads=1
+run
+let in_current = -i(vinp)
+{lets}
+{save(*vectors).format(name=name)}
+.endc
+"""
 
 
 def rail_ac_body(instance, name):
@@ -524,23 +532,8 @@ def fill_prot(corner, osdi, cards, pad_ac):
     freq = pad_ac["frequency"]
     admittance = pad_ac["imag(in_current)"]
     measured = float(np.interp(20e3, freq, admittance)) / (2 * math.pi * 20e3)
-    body = f"""
-Vdd   VDD 0 {{vdd}}
-Vss   VSS 0 0
-Vinp  INP 0 dc 1.65 ac 1
-Vinn  INN 0 1.65
-RG4   G4  VSS 10k
-Cout_p OUTP VSS 5p
-Cout_n OUTN VSS 5p
-xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer_model
-.ac lin 1 20k 20k
-.control
-set num_threads=1
-run
-let in_current = -i(vinp)
-{save("imag(in_current)").format(name="prot_model")}
-.endc
-"""
+    body = input_ac_body("xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer_model",
+                         "lin 1 20k 20k", "prot_model", "", ("imag(in_current)",))
     trial = dict(cards[PAD_CARD], cprot=0.0)
     body = cards_text({**cards, PAD_CARD: trial}) + body
     run = decks.run(corner, "prot_model", body, osdi=osdi, kit=False,

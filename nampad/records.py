@@ -5,7 +5,6 @@
 make model. A point whose run gave no value is written as not measured, and
 signoff's own rows are copied with their status as printed."""
 import argparse
-import csv
 import math
 import re
 import sys
@@ -20,7 +19,6 @@ import matplotlib.pyplot as plt
 from nampad import tables
 
 ROOT = Path(__file__).resolve().parent.parent
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MISSING = "not measured"
 
 
@@ -55,27 +53,16 @@ def read_values(path):
     A file with the header alone is read as no records, because signoff keeps
     no value of a row when any of its runs failed.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != COLUMNS:
-        raise RecordError(f"{path}: header is not {','.join(COLUMNS)}")
+    try:
+        found = tables.read_values(path, allow_empty=True)
+    except tables.TableError as error:
+        raise RecordError(str(error)) from None
     records = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise RecordError(f"{path}: line {number} has {len(fields)} fields, "
-                              f"the header {len(COLUMNS)}")
-        row, where, text = fields[:3]
-        try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{path}: line {number} value '{text}' is not a number") from None
-        if not math.isfinite(value):
+    for number, record in enumerate(found, start=2):
+        if not math.isfinite(record["value"]):
             raise RecordError(f"{path}: line {number} value is not finite")
-        corner, found = conditions(where, f"{path}: line {number}")
-        records.append((row, corner, found, value))
+        corner, point = conditions(record["where"], f"{path}: line {number}")
+        records.append((record["row"], corner, point, record["value"]))
     return records
 
 

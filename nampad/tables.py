@@ -40,18 +40,26 @@ def read_markdown(path):
     return header, rows
 
 
-def read_values(path):
-    """Every (row, where, value, unit, netlist) record of values.csv."""
+def read_values(path, allow_empty=False):
+    """Every (row, where, value, unit, netlist) record of values.csv.
+
+    ALLOW_EMPTY reads a file with the header alone as no records.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
     with open(path, newline="") as handle:
-        records = list(csv.DictReader(handle))
+        reader = csv.DictReader(handle)
+        records = list(reader)
+        columns = reader.fieldnames or []
     wanted = {"row", "where", "value", "unit", "netlist"}
-    if not records:
+    if not wanted <= set(columns):
+        raise TableError(f"{path}: columns {sorted(columns)}, expected {sorted(wanted)}")
+    if not records and not allow_empty:
         raise TableError(f"{path}: no records")
-    if not wanted <= set(records[0]):
-        raise TableError(f"{path}: columns {sorted(records[0])}, expected {sorted(wanted)}")
+    for number, record in enumerate(records, start=2):
+        if None in record or None in record.values():
+            raise TableError(f"{path}: line {number} does not have {len(columns)} fields")
     for number, record in enumerate(records, start=2):
         try:
             record["value"] = float(record["value"])

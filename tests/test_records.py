@@ -7,6 +7,8 @@ import pytest
 
 from nampad import records, tables
 
+from runs import write_run
+
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Peak VDD-VSS | no limit | 1.95 | V | tt_3v30_27c kv=2.0 pad=1.0 | 0.37 | 1.95 | measured (stretch) |
@@ -21,13 +23,7 @@ model_hbm_vddvss,tt_3v30_27c kv=2.0 pad=2.0,1.95137,V,configured
 
 
 def run_folder(tmp_path, table=TABLE, values=VALUES):
-    spec = tmp_path / "run" / "spec"
-    spec.mkdir(parents=True)
-    if table is not None:
-        (spec / "table.md").write_text(table)
-    if values is not None:
-        (spec / "values.csv").write_text(values)
-    return tmp_path / "run"
+    return write_run(tmp_path, table, values)
 
 
 def sweep(folder, pads=(1.0, 2.0)):

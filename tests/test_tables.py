@@ -5,6 +5,8 @@ import pytest
 
 from nampad import tables
 
+from runs import write_run
+
 TABLE = """| Row | Limit | Worst | Status |
 |---|---|---|---|
 | Peak VDD-VSS | at most 5 | 2.9 | met on the schematic |
@@ -19,13 +21,7 @@ hbm_vddvss,ff_wcs_3v60_85c kv=2.0 temp=85,2.7,V,schematic
 
 
 def run_folder(tmp_path, table=TABLE, values=VALUES):
-    spec = tmp_path / "run" / "spec"
-    spec.mkdir(parents=True)
-    if table is not None:
-        (spec / "table.md").write_text(table)
-    if values is not None:
-        (spec / "values.csv").write_text(values)
-    return tmp_path / "run"
+    return write_run(tmp_path, table, values)
 
 
 def test_markdown_rows_and_verdicts_copied(tmp_path):

@@ -50,7 +50,7 @@ The table below gives the worst figure of every row of the specification and
 of the project's own rows over the three sign-off corners (tt 3.3 V 27 C;
 ss 3.0 V -40 C with slow passives; ff 3.6 V 85 C with fast passives), from
 one whole `bash .ci/run` on a clean clone on 2026-12-25 (`signoff run
-signoff/nampadbuffer.toml`, CI_VERDICT). Every bench simulates the rail clamp
+signoff/nampadbuffer.toml`, SIGNOFF PASS). Every bench simulates the rail clamp
 from its extracted layout (capacitance only) and the other blocks from their
 schematics, with estimated wire loads. HBM rows run at both 2 kV polarities,
 both pads and -40 and 85 C at each corner. The model rows compare the
@@ -74,7 +74,7 @@ Verilog-A model with those transistors.
 | stability_dm: phase margin | at least 60 deg | 77.2 deg | ss | met |
 | stability_cm: phase margin | at least 45 deg | 71.9 deg | ss | met |
 | startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.55 us | ss, 10 us ramp | met |
-| model_hbm: model against transistors, peak VDD-VSS at 2 kV | at most 10 % | MODEL_WORST % | MODEL_WHERE | met, model and extracted clamp |
+| model_hbm: model against transistors, peak VDD-VSS at 2 kV | at most 10 % | 3.46 % | ss | met, model and extracted clamp |
 | hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.47 V | ss, -2 kV, 85 C | met |
 | hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.03 V | ss, -2 kV, 85 C | met |
 | hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.84 V | ss, -2 kV, 85 C | met |
@@ -91,12 +91,11 @@ Verilog-A model with those transistors.
 | hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.07 V | ss, -4 kV, 85 C | missed |
 
 The worst 2 kV VDD-VSS figure comes from the zap itself: the peak of 2.12 V
-lies 2.7 ns into the discharge. The clamp now turns on once and holds until
-the rail has discharged, and it lets go with at most 0.41 mA of zap current
-left (before this change it let go at tens of mA and fired again up to 23
-times, which set the old worst figure of 2.90 V). At 4 kV, V(PROT) still
-misses the plan's 5.0 V budget on the negative zap through the pad path, so
-4 kV is not claimed.
+lies 2.7 ns into the discharge. The clamp turns on once and holds until the
+rail has discharged, and it lets go with at most 0.41 mA of zap current left.
+At 4 kV, V(PROT) misses the plan's 5.0 V budget on the negative zap through
+the pad path, so 4 kV is not claimed. The HBM rating covers the unpowered
+chip only.
 
 Every row is also met at the 16 crossed corners of crossings/crossings.toml
 except the 4 kV V(PROT) stretch row (6.14 V), including 100 kit-mismatch
@@ -108,7 +107,7 @@ doc/failures.rst.
 
 The Verilog-A model (model/nampadbuffer.va) is fitted at each corner to
 transistor runs of every block, and its peak VDD-VSS on the same 2 kV zap
-differs from the transistors' by MODEL_TT % at tt, MODEL_SS % at ss and MODEL_FF % at ff
+differs from the transistors' by 2.2 % at tt, 3.5 % at ss and 0.7 % at ff
 (model bench, same CI run). `make model` runs its long records, THD from
 1 kHz to 1 MHz and HBM from 0.5 to 4 kV, into doc/model.rst. The datasheet
 (doc/datasheet.rst) gives the pads' input capacitance (36 to 43 pF at 20 kHz)
@@ -156,7 +155,7 @@ simulate its extracted netlist.
 |---|---|
 | `make typ` | whole circuit at `CORNER` (default tt): gain, THD, noise, power and clamp leakage |
 | `make hbm KV=2 PIN=INP` | one zap with VSS grounded and VDD floating, at -40 and 85 C or at `TEMP` |
-| `make thd RANGE=4` | THD in gain 1 or 4 through 1 kOhm |
+| `make thd RANGE=4 [FREQ=2e5,1e6]` | THD in gain 1 or 4 through 1 kOhm, at 20 kHz or at each FREQ |
 | `make gds` | draws the rail clamp (build/layout/rail_clamp.gds) and runs the own LU.b and wide-metal check |
 | `make layout` | `make gds`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout fault) and hbm and leak of the whole circuit on the extracted clamp |
 | `make crossings` | every bench at the crossed corners of crossings/crossings.toml, rewrites doc/crossings.rst |
