@@ -69,7 +69,7 @@ def write(corner, name, body, includes=(), osdi=None, kit=True):
     if osdi is not None:
         text = text.replace(".control\n", f".control\npre_osdi {Path(osdi).resolve()}\n", 1)
     path = corner.folder / f"{name}.sp"
-    path.write_text(text + (".end\n" if ".end\n" not in text.split(".endc")[-1] else ""))
+    path.write_text(text + ".end\n")
     return path
 
 

@@ -88,15 +88,6 @@ def _least_squares(residual, start, lower, upper, what):
     return found.x
 
 
-def fit_line(x, y):
-    """Least-squares straight line y = slope x + intercept."""
-    x, y = _checked(x, y)
-    if x.size < 2 or np.ptp(x) == 0.0:
-        raise FitError("a line needs two distinct points")
-    slope, intercept = np.polyfit(x, y, 1)
-    return {"slope": float(slope), "intercept": float(intercept)}
-
-
 def drive_conductance(supply, kdrive, vdrive, vsat, width=0.15):
     """Driver conductance kdrive ov^2 / (1 + ov / vsat), ov = softplus(VDD - vdrive)."""
     overdrive = softplus(np.asarray(supply, dtype=float) - vdrive, width)
@@ -146,13 +137,18 @@ def fit_resistance(voltage, current):
     return float(np.sum(voltage * voltage)) / product
 
 
-def fit_junction(voltage, current, ut, floor=1e-3):
-    """Saturation current, emission coefficient and series resistance."""
+def _forward(voltage, current, floor, least):
+    """The points of a junction sweep whose current exceeds FLOOR, at least LEAST."""
     voltage, current = _checked(voltage, current)
     keep = current > floor
-    if np.count_nonzero(keep) < 4:
-        raise FitError("fewer than four forward points above the floor")
-    voltage, current = voltage[keep], current[keep]
+    if np.count_nonzero(keep) < least:
+        raise FitError(f"fewer than {least} forward points above the floor")
+    return voltage[keep], current[keep]
+
+
+def fit_junction(voltage, current, ut, floor=1e-3):
+    """Saturation current, emission coefficient and series resistance."""
+    voltage, current = _forward(voltage, current, floor, 4)
 
     def residual(x):
         return junction_voltage(current, 10.0 ** x[0], x[1], x[2], ut) - voltage
@@ -168,11 +164,7 @@ def fit_two_junctions(voltage, current, ut, floor=1e-3):
     Saturation currents stay below 1 nA, so that neither branch leaks in
     reverse.
     """
-    voltage, current = _checked(voltage, current)
-    keep = current > floor
-    if np.count_nonzero(keep) < 7:
-        raise FitError("fewer than seven forward points above the floor")
-    voltage, current = voltage[keep], current[keep]
+    voltage, current = _forward(voltage, current, floor, 7)
 
     def total(x):
         return (junction_current(voltage, 10.0 ** x[0], x[1], x[2], ut)
@@ -254,7 +246,7 @@ def fit_beta(vg, vd, vs, current, device, ut, floor=1e-4):
     return beta
 
 
-def fit_rc_lag(time, drive, node, capacitance=None):
+def fit_rc_lag(time, drive, node):
     """Time constant of node' = (drive - node) / tau, by least squares.
 
     Each step is integrated exactly for a drive that is linear over the step.

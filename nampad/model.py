@@ -35,6 +35,10 @@ CLAMP_GATE   = (0.0, 5.0, 0.5)
 DELAY_LEVELS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
 SUPPLY_SWEEP = (0.0, 3.6, 0.1)
 
+# single frequencies of the capacitance runs
+RAIL_FREQ  = 10e6
+INPUT_FREQ = 20e3
+
 # overdriven supply of the channel sweeps
 # VDD sits above every swept PROT, so the P+ drain and its substrate PNP are
 # reverse biased and PROT carries the channel current alone.
@@ -79,21 +83,21 @@ xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer
 .options method=gear reltol=1e-4 gmin=1e-12
 """
 
+# pull-down channel on, P+ drain reverse biased; pull-up channel on, both
+# drains reverse biased
+NMOS_FORCING = ("Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
+                f"Vgp xdut.xpadp.gate_p 0 {HIGH_SUPPLY}")
+PMOS_FORCING = "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\nVgp xdut.xpadp.gate_p 0 0"
+
 PAD_RUNS = {
-    # pull-down channel, P+ drain reverse biased
-    "pad_nmos": (HIGH_SUPPLY, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
-                 f"Vgp xdut.xpadp.gate_p 0 {HIGH_SUPPLY}",
+    # both channels in strong, then in weak inversion
+    "pad_nmos": (HIGH_SUPPLY, NMOS_FORCING,
                  ("Vprot", PROT_UP), ("Vgn", GATE_N), ("i(vprot)", "i(vgn)")),
-    # pull-up channel, both drains reverse biased
-    "pad_pmos": (5.0, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
-                 "Vgp xdut.xpadp.gate_p 0 0",
+    "pad_pmos": (5.0, PMOS_FORCING,
                  ("Vprot", PROT_UP), ("Vgp", GATE_P), ("i(vprot)", "i(vgp)")),
-    # both channels again in weak inversion
-    "pad_nmos_weak": (HIGH_SUPPLY, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
-                      f"Vgp xdut.xpadp.gate_p 0 {HIGH_SUPPLY}",
+    "pad_nmos_weak": (HIGH_SUPPLY, NMOS_FORCING,
                       ("Vprot", PROT_WEAK), ("Vgn", GATE_WEAK_N), ("i(vprot)",)),
-    "pad_pmos_weak": (5.0, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
-                      "Vgp xdut.xpadp.gate_p 0 0",
+    "pad_pmos_weak": (5.0, PMOS_FORCING,
                       ("Vprot", PROT_WEAK), ("Vgp", GATE_WEAK_P), ("i(vprot)",)),
     # P+ drain and substrate PNP, both channels off
     "pad_up": (0.0, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
@@ -188,6 +192,11 @@ let in_current = -i(vinp)
 """
 
 
+def capacitance(admittance, freq):
+    """Capacitance of an imaginary admittance at FREQ."""
+    return float(admittance) / (2 * math.pi * freq)
+
+
 def rail_ac_body(instance, name):
     return f"""
 Vdd   VDD 0 dc 0 ac 1
@@ -199,7 +208,7 @@ Cout_p OUTP VSS 5p
 Cout_n OUTN VSS 5p
 {instance}
 .options reltol=1e-4
-.ac lin 1 10meg 10meg
+.ac lin 1 {RAIL_FREQ:g} {RAIL_FREQ:g}
 .control
 set num_threads=1
 run
@@ -253,10 +262,10 @@ run
 """ + save(*[f"v(vdd{k}) v(xclamp{k}.gate)" for k in range(len(DELAY_LEVELS))]).format(
         name="clamp_delay") + "\n.endc\n",
     # rail capacitance, unpowered
-    "clamp_rail": """
+    "clamp_rail": f"""
 Vdd  VDD 0 dc 0 ac 1
 Xclamp VDD 0 rail_clamp
-.ac lin 1 10meg 10meg
+.ac lin 1 {RAIL_FREQ:g} {RAIL_FREQ:g}
 .control
 set num_threads=1
 run
@@ -291,6 +300,13 @@ def mos_card(device, suffix):
     return {f"{name}_{suffix}": value for name, value in device.items()}
 
 
+def channel_sweeps(data, *runs):
+    """PROT, gate and PROT current of several nested sweeps, end to end."""
+    joined = [nested(data, name, inner, outer) + (data[name]["i(vprot)"],)
+              for name, inner, outer in runs]
+    return tuple(np.concatenate(column) for column in zip(*joined))
+
+
 def fit_pad(data, ut):
     card = {}
 
@@ -302,29 +318,24 @@ def fit_pad(data, ut):
     # Channel currents are fitted by relative error from 10 nA up, so that
     # the weak inversion that a coupled gate reaches on a fast signal holds
     # as well as the zap's strong inversion.
-    prot, gate = nested(data, "pad_nmos", PROT_UP, GATE_N)
-    current = -data["pad_nmos"]["i(vprot)"]
+    _, gate = nested(data, "pad_nmos", PROT_UP, GATE_N)
     gate_current = -data["pad_nmos"]["i(vgn)"]
     card["rgate_n"] = fit.fit_resistance(gate[gate > 0], gate_current[gate > 0])
-    weak_prot, weak_gate = nested(data, "pad_nmos_weak", PROT_WEAK, GATE_WEAK_N)
-    prot = np.concatenate([prot, weak_prot])
-    gate = np.concatenate([gate, weak_gate])
-    current = np.concatenate([current, -data["pad_nmos_weak"]["i(vprot)"]])
+    prot, gate, current = channel_sweeps(data, ("pad_nmos", PROT_UP, GATE_N),
+                                         ("pad_nmos_weak", PROT_WEAK, GATE_WEAK_N))
+    current = -current
     keep = (prot >= 0.2) & (current > 1e-8)
     nmos = fit.fit_mos(gate[keep], prot[keep], np.zeros(keep.sum()), current[keep], ut,
                        floor=1e-8)
     card.update(mos_card(nmos, "n"))
 
     # pull-up channel, mirrored about VDD
-    prot, gate = nested(data, "pad_pmos", PROT_UP, GATE_P)
-    current = data["pad_pmos"]["i(vprot)"]
+    _, gate = nested(data, "pad_pmos", PROT_UP, GATE_P)
     gate_current = -data["pad_pmos"]["i(vgp)"]
     below = gate < 5.0
     card["rgate_p"] = fit.fit_resistance(gate[below] - 5.0, gate_current[below])
-    weak_prot, weak_gate = nested(data, "pad_pmos_weak", PROT_WEAK, GATE_WEAK_P)
-    prot = np.concatenate([prot, weak_prot])
-    gate = np.concatenate([gate, weak_gate])
-    current = np.concatenate([current, data["pad_pmos_weak"]["i(vprot)"]])
+    prot, gate, current = channel_sweeps(data, ("pad_pmos", PROT_UP, GATE_P),
+                                         ("pad_pmos_weak", PROT_WEAK, GATE_WEAK_P))
     keep = (5.0 - prot >= 0.2) & (current > 1e-8)
     pmos = fit.fit_mos(5.0 - gate[keep], 5.0 - prot[keep], np.zeros(keep.sum()),
                        current[keep], ut, floor=1e-8)
@@ -448,7 +459,7 @@ def fit_clamp_dynamics(data):
         delay.append(fit.crossing(time, gate, 0.5 * rail, falling=False, after=0.2e-9) - 0.2e-9)
     cgate = CLAMP_DEFAULTS["cgate"]
     drive = fit.fit_drive(supply, delay, cgate, CLAMP_DEFAULTS["drive_width"])
-    rail = float(data["clamp_rail"]["imag(rail_current)"][0]) / (2 * math.pi * 10e6)
+    rail = capacitance(data["clamp_rail"]["imag(rail_current)"][0], RAIL_FREQ)
     return {"crail": rail, "kdrive": drive["kdrive"], "vdrive": drive["vdrive"],
             "vsat_drive": drive["vsat"]}
 
@@ -517,13 +528,13 @@ def rail_peak(run):
 def fill_rail(corner, osdi, cards, rail_run):
     """Share the circuit's rail capacitance that the blocks' own runs miss
     between the two pads."""
-    measured = float(rail_run["imag(rail_current)"][0]) / (2 * math.pi * 10e6)
+    measured = capacitance(rail_run["imag(rail_current)"][0], RAIL_FREQ)
     trial = dict(cards[PAD_CARD], crail=0.0)
     body = rail_ac_body("xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer_model", "rail_model")
     body = cards_text({**cards, PAD_CARD: trial}) + body
     run = decks.run(corner, "rail_model", body, osdi=osdi, kit=False,
                     includes=[corner.root / "model" / "nampadbuffer.spice"])["rail_model"]
-    modelled = float(run["imag(rail_current)"][0]) / (2 * math.pi * 10e6)
+    modelled = capacitance(run["imag(rail_current)"][0], RAIL_FREQ)
     return max(0.5 * (measured - modelled), 0.0)
 
 
@@ -531,14 +542,15 @@ def fill_prot(corner, osdi, cards, pad_ac):
     """PROT capacitance that the model's coupling capacitors leave out, at 20 kHz."""
     freq = pad_ac["frequency"]
     admittance = pad_ac["imag(in_current)"]
-    measured = float(np.interp(20e3, freq, admittance)) / (2 * math.pi * 20e3)
+    measured = capacitance(np.interp(INPUT_FREQ, freq, admittance), INPUT_FREQ)
     body = input_ac_body("xdut INP INN OUTP OUTN G4 VDD VSS nampadbuffer_model",
-                         "lin 1 20k 20k", "prot_model", "", ("imag(in_current)",))
+                         f"lin 1 {INPUT_FREQ:g} {INPUT_FREQ:g}", "prot_model", "",
+                         ("imag(in_current)",))
     trial = dict(cards[PAD_CARD], cprot=0.0)
     body = cards_text({**cards, PAD_CARD: trial}) + body
     run = decks.run(corner, "prot_model", body, osdi=osdi, kit=False,
                     includes=[corner.root / "model" / "nampadbuffer.spice"])["prot_model"]
-    modelled = float(run["imag(in_current)"][0]) / (2 * math.pi * 20e3)
+    modelled = capacitance(run["imag(in_current)"][0], INPUT_FREQ)
     return max(measured - modelled, 0.0), measured
 
 
