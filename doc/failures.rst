@@ -328,3 +328,10 @@ bench (``signoff sim signoff/nampadbuffer.toml model``) at tt_3v30_27c.
        VSS found only the reverse channel.
      - The junction is fitted from the clamp's I-V down to VDD of -2 V, after
        the reverse channel is taken off.
+   * - the model bench stopped with "no falling crossing" on a copy with the
+       detector resistor at half its length (tt and ff), so that planted
+       fault went uncaught
+     - The hold release was read at the gate's first fall after the rail
+       begins to fall at 300 ns, and the short detector had let the clamp go
+       before then.
+     - The release is the gate's last fall while the rail is above 0.3 V.
