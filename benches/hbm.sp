@@ -1,6 +1,6 @@
 human-body-model zap into one pad
 * ------------------------------------------------------------------------------
-* hbm.sp    HBM zap into INP or INN, one rail floating
+* hbm.sp    HBM zap into INP or INN
 * ------------------------------------------------------------------------------
 
 .include cells/esd_pad.spice
@@ -14,24 +14,19 @@ human-body-model zap into one pad
 .param kv=2
 .param pad=1
 .param to_vdd=0
+.param to_pad=0
 .csparam zap_pad={pad}
+.csparam zap_returns={to_vdd + to_pad}
 
-* The zap returns through VSS with VDD floating, or through VDD with VSS
-* floating when to_vdd is 1. The corner supply is never applied; it is kept
-* only as a parameter so that every corner runs this deck unchanged.
+* The zap returns through VSS with VDD floating, through VDD with VSS floating
+* when to_vdd is 1, or through the other pad with both rails floating when
+* to_pad is 1. The corner supply is never applied; it is kept only as a
+* parameter so that every corner runs this deck unchanged.
 .param vdd=3.3
 .param supply_unused={vdd}
 
 * tester
-* A step into the uncharged 100 pF equals the charged capacitor of the model.
-* A floating pin is left at 1 TOhm.
-Vzap    charge 0    pwl(0 0 1n {kv*1000})
-Czap    charge store 100p
-Lzap    store  coil  7.5u
-Rzap_p  coil   INP  {pad == 1 ? 1.5k : 1e12}
-Rzap_n  coil   INN  {pad == 2 ? 1.5k : 1e12}
-Rret_ss VSS    0    {to_vdd == 1 ? 1e12 : 1m}
-Rret_dd VDD    0    {to_vdd == 1 ? 1m : 1e12}
+.include benches/hbm_tester.inc
 
 * chip
 Xdut    INP INN OUTP OUTN G4 VDD VSS nampadbuffer rs_et=1
@@ -44,7 +39,7 @@ COUTN   OUTN VSS  5p
 + v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.detect) v(xdut.xclamp.drive1)
 + v(xdut.xclamp.drive2) v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
 + v(xdut.xpadn.gate_n) v(xdut.xpadn.gate_p) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
-+ v(coil) v(INP) v(INN)
++ v(xdut.xota.tail) v(xdut.xota.fold_n) v(xdut.xota.fold_p) v(coil) v(INP) v(INN)
 * The first time step follows the 0.1 ns print step. With 1 ns the substrate
 * PNP stalled at 10 ps (ff devices, slow HBT section, -40 C).
 .tran 0.1n 4u 0 2n
@@ -53,6 +48,10 @@ COUTN   OUTN VSS  5p
 run
 if zap_pad <> 1 and zap_pad <> 2
   echo "hbm: pad must be 1 or 2"
+  quit 1
+end
+if zap_returns > 1
+  echo "hbm: to_vdd and to_pad exclude each other"
   quit 1
 end
 if time[length(time) - 1] < 3.999u
@@ -76,6 +75,20 @@ let prot_n = vecmax(abs(v(xdut.prot_n) - v(VSS)))
 if prot_n > prot
   let prot = prot_n
 end
+
+* input pair oxide
+* On a pad-to-pad zap both rails float, so the input gates are also taken
+* against the pair's own source and drains.
+let oxide = vecmax(abs(v(xdut.sum_p) - v(xdut.xota.tail)))
+let oxide_n = vecmax(abs(v(xdut.sum_n) - v(xdut.xota.tail)))
+let oxide_fold_p = vecmax(abs(v(xdut.sum_p) - v(xdut.xota.fold_n)))
+let oxide_fold_n = vecmax(abs(v(xdut.sum_n) - v(xdut.xota.fold_p)))
+foreach span oxide_n oxide_fold_p oxide_fold_n
+  if $span > oxide
+    let oxide = $span
+  end
+end
+let prot_prot = vecmax(abs(v(xdut.prot_p) - v(xdut.prot_n)))
 
 * drain-source peaks
 * The core supply is included, because it bounds every buffer device.
@@ -199,6 +212,8 @@ echo "vddvss_peak_v = $&vddvss"
 echo "gate_peak_v = $&gate"
 echo "vprot_peak_v = $&prot"
 echo "vds_peak_v = $&vds"
+echo "input_oxide_peak_v = $&oxide"
+echo "prot_prot_peak_v = $&prot_prot"
 echo "vgs_peak_v = $&vgs"
 echo "rs_temp_rise_k = $&rise"
 echo "retrigger_count = $&retrigger_count"

@@ -9,6 +9,7 @@ nampadbuffer model HBM bench
 .param kv=2
 .param pad=1
 .param to_vdd=0
+.param to_pad=0
 .csparam zap_pad={pad}
 
 * The supply is never applied during a zap. It is kept only as a parameter so
