@@ -496,6 +496,7 @@ def zap_body(name, instance, kv=2.0, pad=1, to_vdd=0):
 .param kv={kv:g}
 .param pad={pad}
 .param to_vdd={to_vdd}
+.param to_pad=0
 .include {Path.cwd() / "benches" / "hbm_tester.inc"}
 {instance}
 RG4   G4   VSS 10k
