@@ -12,6 +12,10 @@ GDS   = "build/layout/rail_clamp.gds"
 IMAGE = "doc/img/rail_clamp_layout.png"
 LYP   = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
+# Magic takes one label of a net as its port, so a supply is labelled on its
+# bus alone and never on a driver track.
+SUPPLIES = ("VDD", "VSS")
+
 # ------------------------------------------------------------------------------
 # Circuit of cells/rail_clamp.spice
 # ------------------------------------------------------------------------------
@@ -345,7 +349,8 @@ track_x.get("VSS", []).append(-GAP)
 track_x.get("VDD", []).append(right)
 for net, y in track_y.items():
     box(M2, min(track_x[net]) - 0.3, y - TRACK / 2, max(track_x[net]) + 0.3, y + TRACK / 2)
-    label(net, min(track_x[net]) + 0.3, y)
+    if net not in SUPPLIES:
+        label(net, min(track_x[net]) + 0.3, y)
 bottom, height = ties[0] - 2.0, rc_top + 2.0
 for left in (-GAP - BUS, right):
     box(M2, left, bottom, left + STRIP, height)
