@@ -4,46 +4,88 @@
 # klayout -zz -r layout/rail_clamp.py, from the project root, with KLAYOUT_PATH
 # set to the kit's klayout folder so that the SG13_dev PCells load.
 
+import json
 import os
 
 import pya
 
 GDS   = "build/layout/rail_clamp.gds"
 IMAGE = "doc/img/rail_clamp_layout.png"
+CELL  = "cells/rail_clamp.spice"
 LYP   = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+RULES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 
 # Magic takes one label of a net as its port, so a supply is labelled on its
 # bus alone and never on a driver track.
 SUPPLIES = ("VDD", "VSS")
 
+with open(RULES) as handle:
+    RULE = json.load(handle)["techParams"]
+
 # ------------------------------------------------------------------------------
 # Circuit of cells/rail_clamp.spice
 # ------------------------------------------------------------------------------
-# The drivers are placed left to right in table order, nmos in the lower row and
-# pmos in the upper one, each in an x range of its own. A source on its row's
-# rail (VSS for nmos, VDD for pmos) is tied to the rail strip, and every other
-# terminal drops a Metal3 stub onto the Metal2 track of its net between the
-# rows. A track is added for every new net name.
+# The drivers are placed left to right in PLACEMENT order, nmos in the lower row
+# and pmos in the upper one, each in an x range of its own. A source on its
+# row's rail (VSS for nmos, VDD for pmos) is tied to the rail strip, and every
+# other terminal drops a Metal3 stub onto the Metal2 track of its net between
+# the rows. A track is added for every new net name.
+PLACEMENT = ["Mp1", "Mn1", "Marm", "Mp2h", "Mp2", "Mn2", "Mn2h", "Mp3", "Mn3"]
 
-# name     kind    w um   l um  ng  drain     gate      source
-DRIVERS = [
-    ("Mp1",  "pmos",   4.0, 0.5,  1, "drive1", "detect", "VDD"),
-    ("Mn1",  "nmos",  60.0, 0.6,  6, "drive1", "detect", "VSS"),
-    ("Marm", "nmos",   2.0, 0.6,  1, "VDD",    "drive1", "hold"),
-    ("Mp2h", "pmos",  48.0, 0.5,  4, "stack",  "hold",   "VDD"),
-    ("Mp2",  "pmos",  24.0, 0.5,  2, "drive2", "drive1", "stack"),
-    ("Mn2",  "nmos",  48.0, 0.6,  4, "drive2", "drive1", "VSS"),
-    ("Mn2h", "nmos",   4.0, 0.6,  1, "drive2", "hold",   "VSS"),
-    ("Mp3",  "pmos", 320.0, 0.5, 32, "gate",   "drive2", "VDD"),
-    ("Mn3",  "nmos",  80.0, 0.6,  8, "gate",   "drive2", "VSS"),
-]
 
-CLAMP_W, CLAMP_L, CLAMP_NG = 3500.0, 0.6, 350
-CLAMP_ROWS                 = 7
-DETECT_R                   = {"w": "1u", "l": "84.5u", "b": "9"}
-CAP_SIDE                   = 57.7
-HOLD_R                     = {"w": "0.5u", "l": "72.3u", "b": "19"}
-HOLD_SIDE                  = 36.5
+def read_cell(path):
+    """{device: (model, nodes, parameters)} of the one subcircuit in path."""
+    devices, inside = {}, False
+    with open(path) as handle:
+        for line in handle:
+            text = line.split("$")[0].strip()
+            if text.lower().startswith(".subckt"):
+                inside = True
+            elif text.lower().startswith(".ends"):
+                inside = False
+            elif inside and text[:1] in ("X", "x"):
+                words = text.split()
+                plain = [word for word in words if "=" not in word]
+                parameters = dict(word.split("=", 1) for word in words if "=" in word)
+                devices[words[0][1:]] = (plain[-1], plain[1:-1], parameters)
+    if not devices:
+        raise ValueError(f"{path}: no devices")
+    return devices
+
+
+def microns(text):
+    if not text.endswith("u"):
+        raise ValueError(f"{CELL}: size {text} is not in um")
+    return float(text[:-1])
+
+
+def mos_sizes(name):
+    model, nodes, parameters = CIRCUIT[name]
+    kind = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}.get(model)
+    if kind is None:
+        raise ValueError(f"{CELL}: X{name} is a {model}, not a thick-oxide MOS")
+    drain, gate, source, _ = nodes
+    return kind, microns(parameters["w"]), microns(parameters["l"]), int(parameters.get("ng", "1")), drain, gate, source
+
+
+def square_side(name):
+    parameters = CIRCUIT[name][2]
+    if parameters["w"] != parameters["l"]:
+        raise ValueError(f"{CELL}: X{name} is not square")
+    return microns(parameters["w"])
+
+
+CIRCUIT = read_cell(CELL)
+
+# name, kind, w um, l um, ng, drain, gate, source
+DRIVERS = [(name,) + mos_sizes(name) for name in PLACEMENT]
+
+_, CLAMP_W, CLAMP_L, CLAMP_NG, *_ = mos_sizes("Mclamp")
+CLAMP_ROWS = 7
+DETECT_R   = {key: CIRCUIT["Rdet"][2][key] for key in ("w", "l", "b")}
+CAP_SIDE   = square_side("Cdet")
+HOLD_R     = {key: CIRCUIT["Rhold"][2][key] for key in ("w", "l", "b")}
+HOLD_SIDE  = square_side("Chold")
 
 # ------------------------------------------------------------------------------
 # ESD bus width
@@ -80,14 +122,18 @@ POLY, CONT, NWELL, TGO = (layout.layer(n, 0) for n in (5, 6, 31, 44))
 M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (layout.layer(n, 0) for n in (8, 19, 10, 29, 30, 49, 50, 66, 67))
 TM1, POLYRES = layout.layer(126, 0), layout.layer(128, 0)
 M2_PIN, M2_TEXT = layout.layer(10, 2), layout.layer(10, 25)
+CONTACT = RULE["Cnt_a"]
 
 
 def box(layer, x1, y1, x2, y2):
     top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def cuts(layer, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.06):
-    """Square cuts filling a rectangle, centred, at least margin inside it."""
+def cuts(layer, x1, y1, x2, y2, margin=0.06):
+    """Square vias filling a rectangle, centred, at least margin inside it.
+    They keep the space of a large array (V1.b1, Vn.b1) at any count."""
+    rule = "V1" if layer == VIA1 else "Vn"
+    size, space = RULE[f"{rule}_a"], RULE[f"{rule}_b1"]
     x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
     y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
     columns = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
@@ -147,7 +193,7 @@ def gate_bar(gates, edge, facing, landing):
     box(POLY, left, edge + facing * 0.10, right, edge + facing * 0.90)
     y = edge + facing * 0.50
     for x in [gate.center().x for gate in gates] + ([left + 0.45] if landing else []):
-        box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
     box(M1, left, edge + facing * 0.28, right, edge + facing * 0.72)
     return left, y
 
