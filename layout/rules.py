@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
-# rules.py    own LU.b and wide-metal spacing check
+# rules.py    own LU.b, wide-metal spacing and supply port check
 # ------------------------------------------------------------------------------
+import argparse
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -51,6 +53,40 @@ SPACING = [
 CIRCLE_POINTS = 256
 SHOWN         = 5
 
+# ------------------------------------------------------------------------------
+# Supply ports
+# ------------------------------------------------------------------------------
+# Magic takes one label of a net as its port. A supply label must therefore
+# stand on metal as wide as that layer's ESD bus for 2 kV, the melt rule that
+# sized the clamp's buses: half the current per um at which a line melts under
+# a 150 ns rectangular pulse, heated adiabatically from 85 C. Thickness and
+# sheet resistance come from the kit's typical interconnect stack.
+SUPPLIES = ("VDD", "VSS")
+STACK    = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
+
+HBM_KV      = 2.0
+HBM_OHM     = 1500.0
+PULSE_S     = 150e-9
+HEAT_J_CM3K = 2.43       # AlCu
+ALPHA_PER_K = 0.0039
+MELT_C      = 660.0
+AMBIENT_C   = 85.0
+REFERENCE_C = 27.0
+MELT_MARGIN = 2.0        # on current
+
+# Magic reads a label from a metal's drawing, text or pin layer, and counts the
+# pin shape as metal.
+# layer          drawing    text        pin
+LABELLED = {
+    "Metal1":    ((8, 0),   (8, 25),   (8, 2)),
+    "Metal2":    ((10, 0),  (10, 25),  (10, 2)),
+    "Metal3":    ((30, 0),  (30, 25),  (30, 2)),
+    "Metal4":    ((50, 0),  (50, 25),  (50, 2)),
+    "Metal5":    ((67, 0),  (67, 25),  (67, 2)),
+    "TopMetal1": ((126, 0), (126, 25), (126, 2)),
+    "TopMetal2": ((134, 0), (134, 25), (134, 2)),
+}
+
 
 class Unreadable(Exception):
     pass
@@ -74,7 +110,7 @@ def read(path, name=None):
         if len(tops) != 1:
             raise Unreadable(f"{path}: {len(tops)} top cells, name one")
         cell = tops[0]
-    measured = [ACTIV] + list(METALS.values())
+    measured = [ACTIV] + list(METALS.values()) + [drawing for drawing, _, _ in LABELLED.values()]
     if all(region(layout, cell, layer).is_empty() for layer in measured):
         raise Unreadable(f"{path}: cell {cell.name} holds nothing on Activ or on a measured metal")
     return layout, cell
@@ -164,22 +200,119 @@ def spacing(layout, cell, rule):
 
 
 # ------------------------------------------------------------------------------
+# Supply ports
+# ------------------------------------------------------------------------------
+def bus_widths(path=STACK):
+    """2 kV ESD bus width in um of every labelled layer, from the kit's stack."""
+    if not os.path.isfile(path):
+        raise Unreadable(f"{path}: no such file")
+    stack = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*CONDUCTOR\s+(\w+)\s*\{(.*)\}", line)
+            if match:
+                fields = dict(re.findall(r"(\w+)\s*=\s*([-+.\w]+)", match.group(2)))
+                stack[match.group(1)] = fields
+    widths = {}
+    heating = math.log((1 + ALPHA_PER_K * (MELT_C - REFERENCE_C)) / (1 + ALPHA_PER_K * (AMBIENT_C - REFERENCE_C)))
+    for layer in LABELLED:
+        try:
+            thickness = float(stack[layer]["THICKNESS"]) * 1e-6
+            resistivity = float(stack[layer]["RPSQ"]) * thickness
+        except (KeyError, ValueError):
+            raise Unreadable(f"{path}: no thickness and sheet resistance of {layer}") from None
+        density = math.sqrt(HEAT_J_CM3K * 1e6 / (resistivity * ALPHA_PER_K) * heating / PULSE_S)
+        allowed = density * thickness / MELT_MARGIN
+        widths[layer] = HBM_KV * 1e3 / HBM_OHM / allowed * 1e6
+    return widths
+
+
+def labels(layout, cell, supplies):
+    """(text, layer, point) of every supply label in the top cell itself."""
+    found = []
+    for layer, sources in LABELLED.items():
+        for source in sources:
+            index = layout.find_layer(*source)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text() and shape.text_string in supplies:
+                    found.append((shape.text_string, layer, shape.text_pos))
+    return found
+
+
+def width_at(metal, point):
+    """Side of the largest square of metal that holds point, in dbu."""
+    probe = db.Region(db.Box(point, point).enlarged(1, 1))
+    under = metal.interacting(probe)
+    if under.is_empty():
+        return 0
+
+    # At twice the scale every width is even, so a shrink by half a width
+    # takes a shape exactly that wide away and the search ends on its width.
+    double = db.ICplxTrans(2.0)
+    under, probe = under.transformed(double), probe.transformed(double)
+    holds = lambda half: not under.sized(-half).sized(half).interacting(probe).is_empty()
+    box = under.bbox()
+    low, high = 0, min(box.width(), box.height()) // 2 + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if holds(middle) else (low, middle)
+    return high
+
+
+def ports(layout, cell, supplies, widths):
+    """Narrowest metal under a supply label against its layer's bus; violations."""
+    dbu = layout.dbu
+    found = labels(layout, cell, supplies)
+    if not found:
+        print(f"port    no label of {' or '.join(supplies)} in cell {cell.name}")
+        return []
+    metals = {}
+    judged = []
+    for text, layer, point in found:
+        if layer not in metals:
+            drawing, _, pin = LABELLED[layer]
+            metals[layer] = region(layout, cell, drawing) + region(layout, cell, pin)
+            metals[layer].merge()
+        width = width_at(metals[layer], point) * dbu
+        judged.append((width / widths[layer], width, text, layer, point))
+    _, width, text, layer, point = min(judged, key=lambda item: item[0])
+    missed = [item for item in judged if item[1] < widths[item[3]] - dbu / 2]
+    status = "met" if not missed else "missed"
+    print(f"port    narrowest metal under a supply label, against its layer's bus: {width:.3f} um, {text} on {layer}, "
+          f"at least {widths[layer]:.1f}, {status}")
+    return [f"({point.x * dbu:.2f}, {point.y * dbu:.2f}), {text} on {width:.3f} um of {layer}"
+            for _, width, text, layer, point in missed]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-# Exit 0 when every rule holds, 1 on a violation, 2 when the GDS can't be read.
+# Exit 0 when every rule holds, 1 on a violation, 2 when the GDS or the kit's
+# stack can't be read.
 def main(arguments):
-    if not 1 <= len(arguments) <= 2:
-        print("usage: rules.py GDS [TOP]")
-        return 2
+    parser = argparse.ArgumentParser(prog="rules.py", description="Own LU.b, wide-metal spacing and port check.")
+    parser.add_argument("gds")
+    parser.add_argument("top", nargs="?", help="cell to check, where the GDS has more than one top cell")
+    parser.add_argument("--supply", action="append", help=f"supply net name (default {' '.join(SUPPLIES)})")
     try:
-        layout, cell = read(*arguments)
+        options = parser.parse_args(arguments)
+    except SystemExit:
+        return 2
+    supplies = tuple(options.supply or SUPPLIES)
+    try:
+        layout, cell = read(options.gds, options.top)
+        widths = bus_widths()
     except Unreadable as error:
         print(f"rules: can't read {error}")
         return 2
-    print(f"rules: {arguments[0]}, cell {cell.name}")
+    print(f"rules: {options.gds}, cell {cell.name}")
     failed = 0
-    for name, check in [("LU.b", lambda: latch_up(layout, cell))] + \
-                       [(rule[0], lambda rule=rule: spacing(layout, cell, rule)) for rule in SPACING]:
+    checks = [("LU.b", lambda: latch_up(layout, cell))] + \
+             [(rule[0], lambda rule=rule: spacing(layout, cell, rule)) for rule in SPACING] + \
+             [("port rule", lambda: ports(layout, cell, supplies, widths))]
+    for name, check in checks:
         places = check()
         for place in places[:SHOWN]:
             print(f"        {name} violation at {place}")

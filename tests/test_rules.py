@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_rules.py    tests of the own LU.b and wide-metal check
 # ------------------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -16,20 +17,24 @@ METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
           "TopMetal2": (134, 0)}
 
 
-def write(folder, boxes, name="case.gds"):
-    """A GDS of one cell holding boxes given as (layer, x1, y1, x2, y2) in um."""
+def write(folder, boxes, name="case.gds", texts=()):
+    """A GDS of one cell holding boxes given as (layer, x1, y1, x2, y2) and
+    texts as (layer, string, x, y), in um."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
     for layer, *corners in boxes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(*corners))
+    for layer, string, x, y in texts:
+        cell.shapes(layout.layer(*layer)).insert(db.DText(string, x, y))
     path = folder / name
     layout.write(str(path))
     return path
 
 
-def check(path):
-    run = subprocess.run([sys.executable, str(RULES), str(path)], capture_output=True, text=True, timeout=120)
+def check(path, *options):
+    run = subprocess.run([sys.executable, str(RULES), str(path), *options], capture_output=True, text=True,
+                         timeout=120)
     return run.returncode, run.stdout + run.stderr
 
 
@@ -139,6 +144,155 @@ def test_topmetal2_beside_wide_line(tmp_path, space, code):
 def test_two_wide_lines_see_each_other(tmp_path):
     result, output = check(write(tmp_path, pair("Metal2", 2.0, 5.0, 0.23, neighbour_width=2.0)))
     assert result == 1, output
+
+
+# ------------------------------------------------------------------------------
+# Supply ports
+# ------------------------------------------------------------------------------
+# The 2 kV bus widths of the melt rule: 20.76 um on Metal1, 17.19 um on Metal2
+# to Metal5 and 3.85 um on TopMetal1.
+DRAWN = {**METALS, "TopMetal1": (126, 0)}
+TEXT  = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25)}
+PIN   = {"Metal2": (10, 2)}
+
+
+def strip(layer, x, width, length=60.0):
+    return (DRAWN[layer], x, 0.0, x + width, length)
+
+
+def port_line(output):
+    match = re.search(r"^port\s.*: (\d+\.\d+) um, (\w+) on (\w+),", output, re.M)
+    assert match, output
+    return float(match.group(1)), match.group(2), match.group(3)
+
+
+def test_supply_on_thin_track(tmp_path):
+    path = write(tmp_path, [strip("Metal2", 0.0, 0.6)], texts=[(TEXT["Metal2"], "VDD", 0.3, 30.0)])
+    result, output = check(path)
+    assert result == 1, output
+    assert port_line(output) == (pytest.approx(0.6, abs=0.001), "VDD", "Metal2")
+    assert "port rule violation at (0.30, 30.00), VDD on 0.600 um of Metal2" in output
+
+
+def test_supply_on_wide_bus(tmp_path):
+    path = write(tmp_path, [strip("Metal2", 0.0, 18.0)], texts=[(TEXT["Metal2"], "VSS", 9.0, 30.0)])
+    result, output = check(path)
+    assert result == 0, output
+    assert port_line(output) == (pytest.approx(18.0, abs=0.001), "VSS", "Metal2")
+    assert "violation" not in output
+
+
+@pytest.mark.parametrize("layer, width, code", [("Metal1", 20.7, 1), ("Metal1", 20.8, 0),
+                                                ("Metal2", 17.1, 1), ("Metal2", 17.3, 0),
+                                                ("Metal3", 17.1, 1), ("Metal3", 17.3, 0),
+                                                ("TopMetal1", 3.8, 1), ("TopMetal1", 3.9, 0)])
+def test_bus_width_of_each_layer(tmp_path, layer, width, code):
+    path = write(tmp_path, [strip(layer, 0.0, width)], texts=[(TEXT[layer], "VDD", width / 2, 30.0)])
+    result, output = check(path)
+    assert result == code, output
+    assert port_line(output)[0] == pytest.approx(width, abs=0.001)
+
+
+def test_supply_with_no_metal_under_it(tmp_path):
+    path = write(tmp_path, [strip("Metal2", 0.0, 20.0)], texts=[(TEXT["Metal2"], "VDD", 30.0, 30.0)])
+    result, output = check(path)
+    assert result == 1, output
+    assert port_line(output) == (0.0, "VDD", "Metal2")
+
+
+def test_supply_over_metal_of_another_layer(tmp_path):
+    path = write(tmp_path, [strip("Metal3", 0.0, 20.0), strip("Metal2", 0.0, 0.6)],
+                 texts=[(TEXT["Metal2"], "VDD", 10.0, 30.0)])
+    result, output = check(path)
+    assert result == 1, output
+    assert port_line(output)[0] == 0.0
+
+
+def test_supply_on_pin_alone(tmp_path):
+    boxes = [(PIN["Metal2"], 9.8, 29.8, 10.2, 30.2), strip("Metal3", 0.0, 20.0)]
+    path = write(tmp_path, boxes, texts=[(TEXT["Metal2"], "VSS", 10.0, 30.0)])
+    result, output = check(path)
+    assert result == 1, output
+    assert port_line(output)[0] == pytest.approx(0.4, abs=0.001)
+
+
+def test_track_joined_to_its_bus(tmp_path):
+    bus = strip("Metal2", 100.0, 20.0)
+    track = (METALS["Metal2"], 0.0, 30.0, 100.5, 30.6)
+    on_track = write(tmp_path, [bus, track], "track.gds", texts=[(TEXT["Metal2"], "VDD", 0.3, 30.3)])
+    on_bus = write(tmp_path, [bus, track], "bus.gds", texts=[(TEXT["Metal2"], "VDD", 110.0, 30.3)])
+    result, output = check(on_track)
+    assert result == 1, output
+    assert port_line(output)[0] == pytest.approx(0.6, abs=0.001)
+    result, output = check(on_bus)
+    assert result == 0, output
+    assert port_line(output)[0] == pytest.approx(20.0, abs=0.001)
+
+
+def test_slotted_bus(tmp_path):
+    boxes = [strip("Metal2", 0.0, 17.5), strip("Metal2", 18.5, 17.5)]
+    boxes += [(METALS["Metal2"], 0.0, y, 36.0, y + 3.0) for y in (0.0, 10.0, 20.0, 30.0, 40.0, 50.0)]
+    result, output = check(write(tmp_path, boxes, texts=[(TEXT["Metal2"], "VSS", 8.75, 1.0)]))
+    assert result == 0, output
+    assert port_line(output)[0] == pytest.approx(17.5, abs=0.001)
+
+
+@pytest.mark.parametrize("order", ["VDD first", "VSS first"])
+@pytest.mark.parametrize("narrow, wide, code", [(18.0, 20.0, 0), (0.6, 5.0, 1)])
+def test_worst_of_two_supplies(tmp_path, order, narrow, wide, code):
+    first, second = ("VDD", "VSS") if order == "VDD first" else ("VSS", "VDD")
+    boxes = [strip("Metal2", 0.0, narrow), strip("Metal2", 40.0, wide)]
+    texts = [(TEXT["Metal2"], first, narrow / 2, 30.0), (TEXT["Metal2"], second, 40.0 + wide / 2, 30.0)]
+    result, output = check(write(tmp_path, boxes, texts=texts))
+    assert result == code, output
+    assert port_line(output) == (pytest.approx(narrow, abs=0.001), first, "Metal2")
+    assert output.count("port rule violation") == (2 if code else 0)
+
+
+@pytest.mark.parametrize("order", ["Metal1 first", "Metal2 first"])
+def test_worst_against_its_own_layer(tmp_path, order):
+    metal1 = ([strip("Metal1", 0.0, 20.0)], [(TEXT["Metal1"], "VDD", 10.0, 30.0)])
+    metal2 = ([strip("Metal2", 40.0, 17.5)], [(TEXT["Metal2"], "VSS", 48.75, 30.0)])
+    parts = [metal1, metal2] if order == "Metal1 first" else [metal2, metal1]
+    boxes = [box for part in parts for box in part[0]]
+    texts = [text for part in parts for text in part[1]]
+    result, output = check(write(tmp_path, boxes, texts=texts))
+    assert result == 1, output
+    assert port_line(output) == (pytest.approx(20.0, abs=0.001), "VDD", "Metal1")
+    assert output.count("port rule violation") == 1
+
+
+def test_other_labels_are_not_ports(tmp_path):
+    path = write(tmp_path, [strip("Metal2", 0.0, 0.6)], texts=[(TEXT["Metal2"], "gate", 0.3, 30.0)])
+    result, output = check(path)
+    assert result == 0, output
+    assert re.search(r"^port\s+no label of VDD or VSS", output, re.M), output
+    result, output = check(path, "--supply", "gate")
+    assert result == 1, output
+    assert port_line(output) == (pytest.approx(0.6, abs=0.001), "gate", "Metal2")
+
+
+def test_labels_of_a_subcell_are_not_ports(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, child = layout.create_cell("case"), layout.create_cell("child")
+    child.shapes(layout.layer(*METALS["Metal2"])).insert(db.DBox(0.0, 0.0, 0.6, 60.0))
+    child.shapes(layout.layer(*TEXT["Metal2"])).insert(db.DText("VDD", 0.3, 30.0))
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
+    top.shapes(layout.layer(*METALS["Metal2"])).insert(db.DBox(10.0, 0.0, 30.0, 60.0))
+    top.shapes(layout.layer(*TEXT["Metal2"])).insert(db.DText("VDD", 20.0, 30.0))
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+    result, output = check(path)
+    assert result == 0, output
+    assert port_line(output)[0] == pytest.approx(20.0, abs=0.001)
+
+
+def test_kit_stack_missing(tmp_path):
+    path = write(tmp_path, [strip("Metal2", 0.0, 18.0)], texts=[(TEXT["Metal2"], "VSS", 9.0, 30.0)])
+    run = subprocess.run([sys.executable, str(RULES), str(path)], capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+    assert run.returncode == 2, run.stdout
 
 
 # ------------------------------------------------------------------------------
