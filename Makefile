@@ -17,8 +17,17 @@ CONFIG    = signoff/nampadbuffer.toml
 CLAMP     = signoff/rail_clamp.toml
 CROSSINGS = crossings/crossings.toml
 MODEL     = model/model.toml
+EXTRACT   = layout/extract.toml
 SIM       = signoff sim
 DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rail_clamp.py
+
+# The configurations and layout/rail_clamp.py name these paths, so they stay in
+# build/ whatever BUILD is.
+GDS    = build/layout/rail_clamp.gds
+MAGIC  = build/magic/rail_clamp.spice
+MERGED = build/extracted/rail_clamp_merged.spice
+DRAWN  = $(GDS) $(MERGED)
+SETUP  = $(BUILD)/.setup
 
 # hbm rows set their own temperatures, so these two corners stand for the
 # device and passive crossings of the zap
@@ -30,28 +39,35 @@ MODEL_PAD  = 1,2
 MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
 MODEL_G4   = 0,1
 
-.PHONY: setup typ hbm thd input crossings model gds layout plots test signoff clean
+.PHONY: setup typ hbm thd input crossings model gds extracted layout plots test signoff clean
+
+# A target whose recipe fails is removed, so that a GDS which fails
+# layout/rules.py is drawn and checked again by the next make.
+.DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	mkdir -p $(@D) && touch $@
 
 # ------------------------------------------------------------------------------
 # Whole circuit at one corner
 # ------------------------------------------------------------------------------
-typ: gds
+typ: $(DRAWN)
 	$(SIM) $(CONFIG) func thd_g1 noise_g4 power leak --corner $(CORNER) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/typ
 
-hbm: gds
+hbm: $(DRAWN)
 	@case "$(PIN)" in INP) pad=1 ;; INN) pad=2 ;; *) echo "hbm: PIN is INP or INN"; exit 1 ;; esac; \
 	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at to_vdd=0 \
 	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)
 
 # FREQ (a comma list) runs thd_freq there instead of the 20 kHz row bench
-thd: gds
+thd: $(DRAWN)
 	@case "$(RANGE)" in 1|4) ;; *) echo "thd: RANGE is 1 or 4"; exit 1 ;; esac; \
 	if [ -n "$(FREQ)" ]; then \
 	  $(SIM) $(CONFIG) thd_freq --corner $(CORNER) --at freq=$(FREQ) --at g4=$$(( $(RANGE) / 4 )) \
@@ -61,7 +77,7 @@ thd: gds
 	fi
 
 # pad capacitance and leakage at the sign-off corners, for the datasheet
-input: gds
+input: $(DRAWN)
 	$(SIM) $(CONFIG) input -j $(JOBS) --out $(BUILD)/input
 
 # ------------------------------------------------------------------------------
@@ -69,7 +85,7 @@ input: gds
 # ------------------------------------------------------------------------------
 # Every group runs even when one misses a row, so that doc/crossings.rst holds
 # the failures too; the target fails afterwards.
-crossings: gds
+crossings: $(DRAWN)
 	@status=0; \
 	$(SIM) $(CROSSINGS) hbm --corner $(HBM_CROSSED) -j $(JOBS) \
 	  --out $(BUILD)/crossings/hbm || status=1; \
@@ -91,7 +107,7 @@ crossings: gds
 # compiled model from build/model. Both sweeps run even when the fit or one
 # sweep fails, so that doc/model.rst holds the failures too; the target fails
 # afterwards.
-model: gds
+model: $(DRAWN)
 	@status=0; \
 	mkdir -p $(BUILD)/model; \
 	rm -f $(BUILD)/model/cards_tt.inc $(BUILD)/model/nampadbuffer.osdi; \
@@ -111,11 +127,23 @@ model: gds
 # ------------------------------------------------------------------------------
 # Drawn rail clamp
 # ------------------------------------------------------------------------------
-gds: setup
-	$(DRAW)
-	$(PYTHON) layout/rules.py build/layout/rail_clamp.gds
+gds: $(GDS)
 
-layout: gds
+extracted: $(MERGED)
+
+$(GDS): layout/rail_clamp.py cells/rail_clamp.spice $(SETUP)
+	$(DRAW)
+	$(PYTHON) layout/rules.py $@
+
+# signoff extract copies a cell's own netlist where the configuration names
+# one, so Magic's netlist comes from layout/extract.toml, which names none.
+$(MAGIC): $(GDS) $(EXTRACT)
+	signoff extract $(EXTRACT) rail_clamp -j 1 --to $(@D)
+
+$(MERGED): $(MAGIC) layout/merge.py
+	$(PYTHON) layout/merge.py $< --out $@
+
+layout: $(DRAWN)
 	signoff run $(CLAMP)
 	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 -j $(JOBS) \
 	  --out $(BUILD)/layout/hbm
@@ -124,7 +152,7 @@ layout: gds
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
-plots: gds
+plots: $(DRAWN)
 	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at temp=27 \
 	  -j $(JOBS) --out $(BUILD)/plots/hbm
 	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1
@@ -134,10 +162,10 @@ plots: gds
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: setup
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: $(DRAWN)
 	signoff run $(CLAMP)
 	signoff run $(CONFIG)
 

@@ -1,0 +1,241 @@
+# ------------------------------------------------------------------------------
+# merge.py    merge parallel MOS fingers of an extracted netlist
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# An extracted netlist with capacitance only holds no other kind of element.
+# A line of any other kind fails the merge rather than pass unread.
+ELEMENTS = set("CRLDQX")
+
+JUNCTIONS = ("as", "ad", "ps", "pd")
+SWAPPED   = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+# output units, as Magic writes them
+UNITS = {"w": "u", "l": "u", "ps": "u", "pd": "u", "as": "p", "ad": "p"}
+
+SCALES = {
+    "meg": Decimal("1e6"),
+    "f":   Decimal("1e-15"),
+    "p":   Decimal("1e-12"),
+    "n":   Decimal("1e-9"),
+    "u":   Decimal("1e-6"),
+    "m":   Decimal("1e-3"),
+    "k":   Decimal("1e3"),
+    "g":   Decimal("1e9"),
+    "t":   Decimal("1e12"),
+}
+
+
+class Unmerged(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+def number(text):
+    """A SPICE number such as 1.9p or 3500u, exact, or None."""
+    lower = text.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            mantissa, scale = lower[:-len(suffix)], SCALES[suffix]
+            break
+    else:
+        mantissa, scale = lower, Decimal(1)
+    try:
+        value = Decimal(mantissa) * scale
+    except InvalidOperation:
+        return None
+    return value if value.is_finite() else None
+
+
+def spelled(name, value):
+    if name in UNITS:
+        value = value / SCALES[UNITS[name]]
+    text = format(Decimal(format(value, ".12g")).normalize(), "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text + UNITS.get(name, "")
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Parallel fingers become copies in m, not one device of summed w and ng. The
+# kit's MOS card gives every instance a gate resistance rgo of 35 Ohm whatever
+# its ng, so 350 fingers summed into ng would carry 35 Ohm of gate where the
+# extracted fingers carry 0.1 Ohm, and the clamp would turn on later. With m the
+# merged device simulates as the fingers do, junctions taken per copy.
+class Finger:
+    def __init__(self, tokens, where, models):
+        self.name = tokens[0]
+        heads = [token for token in tokens if "=" not in token]
+        pairs = tokens[len(heads):]
+        if len(heads) != 6 or heads[5].lower() not in models or any("=" not in pair for pair in pairs):
+            raise Unmerged(f"{where}: a MOS instance needs four nets, a model and name=value sizes")
+        self.drain, self.gate, self.source, self.bulk = heads[1:5]
+        self.model = heads[5]
+
+        self.sizes = {}
+        for pair in pairs:
+            key, _, text = pair.partition("=")
+            key = key.lower()
+            value = number(text)
+            if not key or value is None or key in self.sizes:
+                raise Unmerged(f"{where}: cannot read '{pair}' of {self.name}")
+            self.sizes[key] = value
+        for key in ("w", "l"):
+            if self.sizes.get(key, 0) <= 0:
+                raise Unmerged(f"{where}: {self.name} has no positive {key}")
+        for key in ("ng", "m"):
+            self.sizes.setdefault(key, Decimal(1))
+            count = self.sizes[key]
+            if count != count.to_integral_value() or count < 1:
+                raise Unmerged(f"{where}: {self.name} has {key}={count}, no whole number")
+        given = [key in self.sizes for key in JUNCTIONS]
+        if any(given) and not all(given):
+            raise Unmerged(f"{where}: {self.name} gives some of as, ad, ps and pd but not all")
+
+        self.order = list(self.sizes)
+        self.copies = self.sizes["m"]
+        self.totals = {key: self.sizes[key] * self.copies for key in JUNCTIONS if key in self.sizes}
+
+    def key(self):
+        fixed = tuple(sorted((key, value) for key, value in self.sizes.items()
+                             if key not in JUNCTIONS and key != "m"))
+        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)), bool(self.totals), fixed)
+
+    def turn(self):
+        self.drain, self.source = self.source, self.drain
+        self.totals = {SWAPPED[key]: value for key, value in self.totals.items()}
+
+    def add(self, other):
+        if (other.drain, other.source) != (self.drain, self.source):
+            other.turn()
+        self.copies += other.copies
+        for key in self.totals:
+            self.totals[key] += other.totals[key]
+
+    def line(self):
+        sizes = dict(self.sizes, m=self.copies)
+        for key, total in self.totals.items():
+            sizes[key] = total / self.copies
+        text = " ".join(f"{key}={spelled(key, sizes[key])}" for key in self.order)
+        return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {text}"
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+def statements(lines):
+    """Each statement as its line numbers and lines, continuations included."""
+    group = []
+    for index, line in enumerate(lines, 1):
+        if line.startswith("+"):
+            if not group:
+                raise Unmerged(f"line {index}: continuation with no statement before it")
+            group.append((index, line))
+            continue
+        if group:
+            yield group
+        group = [(index, line)]
+    if group:
+        yield group
+
+
+def merge(text, models=MOS_MODELS):
+    """The merged lines and the counts of instances in and out."""
+    lines = text.splitlines()
+    out = []
+    scopes = []
+    counts = {"in": 0, "out": 0, "mos_in": 0, "mos_out": 0}
+
+    for group in statements(lines):
+        where = f"line {group[0][0]}"
+        head = group[0][1].strip()
+        word = head.split()[0].lower() if head else ""
+
+        if not head or head.startswith("*"):
+            out.extend(line for _, line in group)
+            continue
+
+        if word.startswith("."):
+            if word == ".subckt":
+                scopes.append({})
+            elif word == ".ends":
+                if not scopes:
+                    raise Unmerged(f"{where}: .ends with no .subckt")
+                scopes.pop()
+            out.extend(line for _, line in group)
+            continue
+
+        if word[0].upper() not in ELEMENTS:
+            raise Unmerged(f"{where}: no element of an extracted netlist: '{head}'")
+
+        joined = " ".join([head] + [line[1:].strip() for _, line in group[1:]])
+        tokens = joined.split("$")[0].split()
+        if len(tokens) < 3:
+            raise Unmerged(f"{where}: cannot read '{head}'")
+        counts["in"] += 1
+        heads = [token.lower() for token in tokens if "=" not in token]
+        if word[0].upper() != "X" or not models.intersection(heads[1:]):
+            counts["out"] += 1
+            out.extend(line for _, line in group)
+            continue
+
+        if not scopes:
+            raise Unmerged(f"{where}: MOS instance outside a .subckt")
+        scope = scopes[-1]
+        finger = Finger(tokens, where, models)
+        counts["mos_in"] += 1
+        key = finger.key()
+        if key in scope:
+            scope[key].add(finger)
+            continue
+        scope[key] = finger
+        counts["out"] += 1
+        counts["mos_out"] += 1
+        out.append(finger)
+
+    if scopes:
+        raise Unmerged("a .subckt has no .ends")
+    if counts["in"] == 0:
+        raise Unmerged("no instance found")
+    return [item if isinstance(item, str) else item.line() for item in out], counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="merge parallel MOS fingers of an extracted netlist")
+    parser.add_argument("netlist", type=Path, help="extracted netlist, capacitance only")
+    parser.add_argument("--out", type=Path, required=True, help="merged netlist")
+    parser.add_argument("--model", action="append", default=[], help="one more MOS model to merge")
+    args = parser.parse_args(argv)
+
+    # A failed merge leaves no netlist behind, so that no stale one is simulated.
+    if args.out.is_file():
+        args.out.unlink()
+    try:
+        text = args.netlist.read_text()
+        lines, counts = merge(text, MOS_MODELS | {model.lower() for model in args.model})
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"merge: {error}", file=sys.stderr)
+        return 1
+    except Unmerged as error:
+        print(f"merge: {args.netlist}: {error}", file=sys.stderr)
+        return 1
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    first = f"* merged fingers, written by layout/merge.py from {args.netlist}"
+    args.out.write_text("\n".join([first] + lines) + "\n")
+    print(f"merge: {args.netlist}: {counts['in']} instances, {counts['mos_in']} of them MOS, "
+          f"into {counts['out']} with {counts['mos_out']} MOS; wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
