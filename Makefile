@@ -10,12 +10,14 @@ PIN    ?= INP
 RANGE  ?= 1
 FREQ   ?=
 TEMP   ?=
+RETURN ?= VSS
 
 PDK_ROOT ?= /opt/pdk
 
 CONFIG    = signoff/nampadbuffer.toml
 CLAMP     = signoff/rail_clamp.toml
 CROSSINGS = crossings/crossings.toml
+RC        = rc/rc.toml
 MODEL     = model/model.toml
 EXTRACT   = layout/extract.toml
 SIM       = signoff sim
@@ -33,13 +35,19 @@ SETUP  = $(BUILD)/.setup
 # device and passive crossings of the zap
 HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
+# worst zaps on the resistance and capacitance extraction
+RC_CORNERS = ss_3v00_m40c,ff_3v60_85c
+RC_KV      = 2,-2
+RC_PAD     = 1,2
+RC_RETURN  = 0,1
+
 # sweeps of the behavioural model
 MODEL_KV   = 0.5,1,2,3,4,-0.5,-1,-2,-3,-4
 MODEL_PAD  = 1,2
 MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
 MODEL_G4   = 0,1
 
-.PHONY: setup typ hbm thd input crossings model gds extracted layout plots test signoff clean
+.PHONY: setup typ hbm thd input crossings rc model gds extracted layout plots test signoff clean
 
 # A target whose recipe fails is removed, so that a GDS which fails
 # layout/rules.py is drawn and checked again by the next make.
@@ -61,10 +69,14 @@ typ: $(DRAWN)
 	$(SIM) $(CONFIG) func thd_g1 noise_g4 power leak --corner $(CORNER) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/typ
 
+# RETURN is VSS or VDD (the other rail floats), or PAD (the other pad, both
+# rails floating)
 hbm: $(DRAWN)
 	@case "$(PIN)" in INP) pad=1 ;; INN) pad=2 ;; *) echo "hbm: PIN is INP or INN"; exit 1 ;; esac; \
-	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at to_vdd=0 \
-	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)
+	case "$(RETURN)" in VSS) ret="to_vdd=0 --at to_pad=0" ;; VDD) ret="to_vdd=1 --at to_pad=0" ;; \
+	  PAD) ret="to_vdd=0 --at to_pad=1" ;; *) echo "hbm: RETURN is VSS, VDD or PAD"; exit 1 ;; esac; \
+	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at $$ret \
+	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)_$(RETURN)
 
 # FREQ (a comma list) runs thd_freq there instead of the 20 kHz row bench
 thd: $(DRAWN)
@@ -98,6 +110,19 @@ crossings: $(DRAWN)
 	  "1. Pad protection=$(BUILD)/crossings/hbm" \
 	  "2. Rail clamp and unpowered pads=$(BUILD)/crossings/clamp" \
 	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Resistance and capacitance extraction, outside sign-off
+# ------------------------------------------------------------------------------
+# The port resistances and the worst zaps both run even when one fails, and
+# the target fails afterwards. Each zap takes about a minute.
+rc: $(GDS)
+	@status=0; \
+	signoff extract $(RC) rail_clamp --out $(BUILD)/rc/extract --to $(BUILD)/rc/extracted || exit 1; \
+	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/rail_clamp.spice --gate gate || status=1; \
+	$(SIM) $(RC) hbm --corner $(RC_CORNERS) --at kv=$(RC_KV) --at pad=$(RC_PAD) --at to_vdd=$(RC_RETURN) \
+	  --at to_pad=0 --at temp=85 -j $(JOBS) --out $(BUILD)/rc/hbm || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
