@@ -254,6 +254,31 @@ and signing it off with ``signoff run signoff/rail_clamp.toml``.
      - The test parser read the rule's width (0.39) instead of the measured
        space.
      - The check prints the measured figure after a colon.
+   * - the clamp's VDD port lay 10.9 Ohm from its drains, against 0.10 Ohm
+       for VSS, and with wiring resistance extracted a -2 kV zap returned
+       through VDD (ss, 85 C) reached 5.71 V of Vds, with one re-trigger
+     - The script labelled every driver track with its net, VDD included, and
+       Magic took the label on a 0.6 um Metal2 track as the port. LVS and the
+       capacitance-only extraction, which merges each net, both passed it.
+     - Supplies are labelled on their buses only (0.21 Ohm, 4.88 V, no
+       re-trigger), and the port rule of layout/rules.py fails a supply label
+       on metal narrower than its layer's 2 kV bus. The old label is a planted
+       fault of signoff/rail_clamp.toml.
+   * - the fault copy of the clamp crashed while drawing
+     - The script's new reader of cells/rail_clamp.spice took blank lines for
+       devices. The sign-off fault run showed it, because it copies the
+       uncommitted files too.
+     - Blank and comment lines are skipped.
+   * - the clamp's merged netlist read the 2 kV peak VDD-VSS 13 mV below the
+       finger-by-finger extraction
+     - Summing the fingers into one device of w = 3500 um and ng = 350 leaves
+       it the kit's fixed gate resistance of one device (rgo = 35 Ohm plus
+       rshg), where 350 fingers have 0.1 Ohm in parallel. A 1 GHz run gave
+       35.1 Ohm for the summed device.
+     - layout/merge.py writes each group of parallel fingers as one finger
+       with m copies, junction areas and perimeters averaged over the group.
+       The peak then agrees with the finger-by-finger run to 1.5 mV, and to
+       the microvolt with a 5 ps time step.
 
 5. Model
 ========
