@@ -146,18 +146,23 @@ leakage row and a planted layout fault.
 
 The targets below need ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30,
 the ihp-sg13g2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.11.
-Each target installs the Python packages it uses (numpy, scipy, matplotlib,
-pytest, klayout) with pip first. Every bench runs through `signoff sim`, and
-every target that simulates draws the rail clamp first, because the benches
-simulate its extracted netlist.
+The first target installs the Python packages (numpy, scipy, matplotlib,
+pytest, klayout) with pip and leaves the stamp build/.setup, which only a
+change of requirements.txt renews. Every bench runs through `signoff sim`.
+The rail clamp's GDS, Magic's netlist of it and the merged netlist that the
+benches simulate are file targets, so a target that simulates draws and
+extracts the clamp only when layout/rail_clamp.py or cells/rail_clamp.spice
+has changed.
 
 | Command | What it does |
 |---|---|
 | `make typ` | whole circuit at `CORNER` (default tt): gain, THD, noise, power and clamp leakage |
-| `make hbm KV=2 PIN=INP` | one zap with VSS grounded and VDD floating, at -40 and 85 C or at `TEMP` |
+| `make hbm KV=2 PIN=INP [RETURN=VDD]` | one zap returned through VSS (VDD floating), VDD (VSS floating) or the other pad (`RETURN=PAD`, both rails floating), at -40 and 85 C or at `TEMP` |
 | `make thd RANGE=4 [FREQ=2e5,1e6]` | THD in gain 1 or 4 through 1 kOhm, at 20 kHz or at each FREQ |
-| `make gds` | draws the rail clamp (build/layout/rail_clamp.gds) and runs the own LU.b and wide-metal check |
-| `make layout` | `make gds`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout fault) and hbm and leak of the whole circuit on the extracted clamp |
+| `make gds` | draws the rail clamp (build/layout/rail_clamp.gds) and runs the own LU.b, wide-metal and supply port check |
+| `make extracted` | `make gds`, Magic's capacitance-only netlist (build/magic) and the netlist with parallel fingers merged by layout/merge.py (build/extracted/rail_clamp_merged.spice), which sign-off and every bench simulate |
+| `make layout` | `make extracted`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout fault) and hbm and leak of the whole circuit on the extracted clamp |
+| `make rc` | worst 2 kV zaps on the rail clamp extracted with wiring resistance (rc/rc.toml, ss and ff, 85 C, both polarities, pads and returns) and the port-to-device resistances of nampad/ports.py |
 | `make crossings` | every bench at the crossed corners of crossings/crossings.toml, rewrites doc/crossings.rst |
 | `make plots` | datasheet plots at tt, rewrites doc/img/hbm_2kv.png and thd_g1_spectrum.png |
 | `make input` | pad input capacitance and leakage at the three sign-off corners |
@@ -166,18 +171,19 @@ simulate its extracted netlist.
 | `make signoff` | `signoff run` on both sign-off configurations |
 
 `bash .ci/run` is the CI script: it installs what it uses, runs `make test`,
-draws the clamp with `make gds`, prints signoff/pending and runs `signoff run`
-on each configuration in signoff/.
+draws, checks and extracts the clamp with `make extracted`, prints
+signoff/pending and runs `signoff run` on each configuration in signoff/.
 
 ## 6. Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
-| benches/ | plain ngspice decks, one per bench of the sign-off configuration, and the model's record decks |
+| benches/ | plain ngspice decks, one per bench of the sign-off configuration, the model's record decks, and hbm.toml with the HBM bench and its project rows, which the sign-off and R+C configurations include |
 | model/ | the Verilog-A model, one file per block, its SPICE top level and the configuration of make model |
-| layout/ | the rail clamp's KLayout script and the own LU.b and wide-metal check |
+| layout/ | the rail clamp's KLayout script, the own LU.b, wide-metal and port check, the finger merge and the configuration that gives Magic's netlist |
 | crossings/ | the crossed-corner configuration, outside sign-off |
+| rc/ | the configuration with wiring resistance extracted, outside sign-off |
 | nampad/ | measurement module, the model bench and its fits, table writers for doc/crossings.rst and doc/model.rst, plots |
 | tests/ | pytest tests; tests/cases holds the decks they run, tests/faults the planted faults |
 | signoff/ | sign-off configurations, locked limits (a copy, never edited), pending list |
