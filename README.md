@@ -184,7 +184,7 @@ signoff/pending and runs `signoff run` on each configuration in signoff/.
 | layout/ | the rail clamp's KLayout script, the own LU.b, wide-metal and port check, the finger merge and the configuration that gives Magic's netlist |
 | crossings/ | the crossed-corner configuration, outside sign-off |
 | rc/ | the configuration with wiring resistance extracted, outside sign-off |
-| nampad/ | measurement module, the model bench and its fits, table writers for doc/crossings.rst and doc/model.rst, plots |
+| nampad/ | measurement module, the model bench and its fits, table writers for doc/crossings.rst and doc/model.rst, plots, port-to-device resistance |
 | tests/ | pytest tests; tests/cases holds the decks they run, tests/faults the planted faults |
 | signoff/ | sign-off configurations, locked limits (a copy, never edited), pending list |
 | doc/ | datasheet, design review, failure notes, crossing runs, model records, plots |
