@@ -170,7 +170,7 @@ $(MERGED): $(MAGIC) layout/merge.py
 
 layout: $(DRAWN)
 	signoff run $(CLAMP)
-	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 -j $(JOBS) \
+	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at to_pad=0 -j $(JOBS) \
 	  --out $(BUILD)/layout/hbm
 	$(SIM) $(CONFIG) leak -j $(JOBS) --out $(BUILD)/layout/leak
 
@@ -178,7 +178,7 @@ layout: $(DRAWN)
 # Datasheet plots
 # ------------------------------------------------------------------------------
 plots: $(DRAWN)
-	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at temp=27 \
+	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at to_pad=0 --at temp=27 \
 	  -j $(JOBS) --out $(BUILD)/plots/hbm
 	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1
 	$(PYTHON) -m nampad.plots --hbm $(BUILD)/plots/hbm --thd $(BUILD)/plots/thd_g1 \
