@@ -39,7 +39,7 @@ def hbm_plot(folder, netlist):
         axis.plot(time, wave.vector(vector), label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage to VSS (V)")
-    axis.set_title(f"+2 kV HBM into INP, VDD floating\nhbm run {name}, {netlist}", fontsize=8)
+    axis.set_title(f"+2 kV HBM into INP, VDD floating\nhbm run {name}\n{netlist}", fontsize=8)
     axis.grid(True, alpha=0.3)
     current = axis.twinx()
     current.semilogy(time, np.maximum(np.abs(wave.vector("izap")), 1e-6), color="black",
