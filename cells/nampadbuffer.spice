@@ -16,9 +16,12 @@ Xpadn INN prot_n vdd_pad vss_pad esd_pad sw_et={rs_et}
 
 * substrate estimate
 * The GCPMOS drain in its n-well is a vertical PNP that the MOS model lacks:
-* emitter at the drain's area and perimeter, collector at the n-well's.
-XQsubp vss_pad vdd_pad prot_p pnpMPA a=760p p=4152u ac=5200p pc=540u
-XQsubn vss_pad vdd_pad prot_n pnpMPA a=760p p=4152u ac=5200p pc=540u
+* emitter at the drain's area and perimeter, collector at the n-well's. The
+* emitter follows the kit's drain formula for 600 fingers of 10 um, W z2 / 2
+* and (W / ng + z2) ng, and the n-well takes 1.3 um^2 and 0.135 um of
+* perimeter for each um of width.
+XQsubp vss_pad vdd_pad prot_p pnpMPA a=1140p p=6228u ac=7800p pc=810u $ GCPMOS 6 mm
+XQsubn vss_pad vdd_pad prot_n pnpMPA a=1140p p=6228u ac=7800p pc=810u $ GCPMOS 6 mm
 
 * pad wire load estimate
 XCwire_inp   INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
