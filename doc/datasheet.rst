@@ -22,7 +22,8 @@ the kit's DRC and LVS. Every figure in this datasheet comes from ngspice 45
 with the kit's models, on the extracted rail clamp (capacitance only) and the
 schematics of the other blocks (transistor-level SPICE cells with estimated
 wire loads, ESD-bus resistance and substrate PNP), unless it says that it
-comes from the Verilog-A model (section 9).
+comes from the Verilog-A model (section 9) or from the clamp extracted with
+its wiring resistance (sections 7 and 8).
 
 2. Pins
 =======
@@ -112,11 +113,11 @@ with the extracted rail clamp and the other blocks as schematics.
      - at most 10 %
    * - THD, gain 1
      - 2 Vpp differential, 20 kHz, 1 kOhm source
-     - -113.8 dBc (ff)
+     - -112.7 dBc (ff)
      - at most -70 dBc
    * - THD, gain 1, 10 mismatch samples
      - tt
-     - -114.1 dBc
+     - -113.3 dBc
      - at most -70 dBc
    * - THD, gain 4
      - 0.5 Vpp differential input, 20 kHz
@@ -148,12 +149,14 @@ with the extracted rail clamp and the other blocks as schematics.
      - at most 20 us
    * - Closed-loop bandwidth
      - tt, func bench
-     - 0.67 MHz (gain 1), 0.70 MHz (gain 4)
+     - 0.74 MHz (gain 1), 0.78 MHz (gain 4)
      -
 
 The ESD figures below are for a human-body-model zap (100 pF through
-1.5 kOhm and 7.5 uH) into one pad with VSS grounded and VDD floating, at both
-polarities, both pads and -40 and 85 C at every corner.
+1.5 kOhm and 7.5 uH) into one pad, at both polarities, both pads and -40 and
+85 C at every corner. The zap returns through VSS with VDD floating unless a
+row names the VDD return (VSS floating) or the other pad (both rails
+floating).
 
 .. list-table:: ESD and rail clamp
    :header-rows: 1
@@ -164,7 +167,7 @@ polarities, both pads and -40 and 85 C at every corner.
      - Limit
    * - Peak VDD-VSS
      - 2 kV
-     - 2.12 V
+     - 2.50 V
      - at most 5.0 V
    * - Peak buffer gate to VSS
      - 2 kV
@@ -172,31 +175,47 @@ polarities, both pads and -40 and 85 C at every corner.
      - at most 5.0 V
    * - Peak V(PROT)
      - 2 kV
-     - 4.03 V
+     - 3.71 V
      - at most 4.5 V (project)
    * - Peak drain-source voltage, every hv device
      - 2 kV
-     - 3.47 V
+     - 3.39 V
      - at most 5.3 V (project)
    * - Peak drain-source voltage, zap returned through VDD
      - 2 kV, VSS floating
-     - 4.84 V
+     - 4.63 V
      - at most 5.3 V (project)
    * - Clamp re-triggers after the first turn-on
-     - 2 kV, returned through VSS or VDD
+     - 2 kV, returned through VSS, VDD or the other pad
      - 0
      - 0 (project)
    * - Peak Rs self-heating
-     - 2 kV
+     - 2 kV, every return
      - 76 K
      - at most 254 K (project)
+   * - Peak drain-source voltage, zap returned through the other pad
+     - 2 kV, both rails floating
+     - 4.19 V
+     - at most 5.3 V (project)
+   * - Peak buffer gate to VSS, pad to pad
+     - 2 kV, both rails floating
+     - 1.69 V
+     - at most 5.0 V (project)
+   * - Peak across the OTA input pair's gate oxide, pad to pad
+     - 2 kV, both rails floating
+     - 1.26 V
+     - at most 5.0 V (project)
+   * - Peak between the two PROT nodes, pad to pad
+     - 2 kV, both rails floating
+     - 5.39 V
+     -
    * - Peak VDD-VSS
      - 4 kV
-     - 2.87 V
+     - 3.13 V
      - at most 5.5 V (stretch)
    * - Peak V(PROT), peak drain-source voltage
      - 4 kV
-     - 6.07 V, 5.03 V
+     - 5.23 V, 4.59 V
      - 5.0 V, 5.3 V (stretch, first missed)
    * - Rail clamp leakage
      - corner supply
@@ -219,15 +238,19 @@ polarities, both pads and -40 and 85 C at every corner.
 ========================
 
 Each pad presents the coupling capacitors of its two protection devices
-(about 14 and 19 pF behind the gate resistors), the junctions of Rs and the
-drains, and the buffer's 50 kOhm input resistor into its virtual ground. A
-sensor with a high source impedance must drive this load. The table below
-gives the capacitance and parallel resistance of INP at 20 kHz, driven alone
-at 1.65 V with INN held at 1.65 V through 1 kOhm, and the DC current that the
-pad protection draws at three input voltages with PROT open (a positive
-current flows into the pad). The figures come from ``make input``
-(benches/input.sp) on 2026-12-25, at the three sign-off corners, with the
-extracted rail clamp and the other blocks as schematics.
+(3.8 and 6.3 pF at tt as the model bench fits them, behind the gate
+resistors), the gate capacitance of the 9 mm GCNMOS and 6 mm GCPMOS, the
+junctions of Rs and the drains, and the buffer's 50 kOhm input resistor into
+its virtual ground. A sensor with a high source impedance must drive this
+load. The table below gives the capacitance and parallel resistance of INP at
+20 kHz, driven alone at 1.65 V with INN held at 1.65 V through 1 kOhm, and
+the DC current that the pad protection draws at three input voltages with
+PROT open (a positive current flows into the pad). The figures come from
+``make input`` (benches/input.sp) on 2026-12-25, at the three sign-off
+corners, with the pads as schematics with the top level's wire and PNP
+estimates, the extracted rail clamp and the other blocks as schematics. The
+bond pad and the pad's own wiring are not included; the figure on the drawn
+pad will be higher by their capacitance.
 
 .. list-table:: Pad input impedance and leakage
    :header-rows: 1
@@ -239,23 +262,27 @@ extracted rail clamp and the other blocks as schematics.
      - Leakage at 1.65 V
      - Leakage at 2.65 V
    * - tt 3.3 V 27 C
-     - 39.7 pF
-     - 67.0 kOhm
-     - -0.23 nA
-     - -0.12 nA
-     - -0.10 nA
+     - 17.1 pF
+     - 67.2 kOhm
+     - -0.32 nA
+     - -0.15 nA
+     - -0.11 nA
    * - ss 3.0 V -40 C
-     - 43.4 pF
-     - 72.7 kOhm
-     - 0.06 pA
-     - 0.10 pA
-     - 0.16 pA
+     - 18.3 pF
+     - 73.1 kOhm
+     - 0.21 pA
+     - 0.38 pA
+     - 0.52 pA
    * - ff 3.6 V 85 C
-     - 36.1 pF
-     - 61.2 kOhm
-     - -43.3 nA
-     - -26.1 nA
-     - -20.9 nA
+     - 16.0 pF
+     - 61.3 kOhm
+     - -59.1 nA
+     - -31.4 nA
+     - -21.3 nA
+
+The capacitance was 36 to 43 pF at 20 kHz with the earlier pads (15 and
+20 pF of coupling on a 3 mm GCNMOS and a 4 mm GCPMOS); the design notes
+(doc/failures.rst), section 1, give the three attempts that led to these sizes.
 
 The parallel resistance is about 50 kOhm / 0.75, because with one pad driven
 both summing nodes move by a quarter of the input while the output common
@@ -286,14 +313,15 @@ figures of the CI run above; the limits apply while VDD is off.
      - 0 to 2.15 V, through at least 1 kOhm
    * - Input current per pad
      - VDD held at 0 V through 1 Ohm
-     - 1.77 mA (ff)
+     - 1.79 mA (ff)
      - at most 2 mA (project)
    * - VDD lifted by the pads
      - VDD floating
      - 1.42 to 1.48 V
      -
 
-With the GCPMOS channel held off in a scratch run, 1.47 mA still flows
+With the channel of the earlier 4 mm GCPMOS held off in a scratch run of the
+design review, 1.47 mA still flowed
 through its drain junction, and 0.83 mA of it leaves into the substrate
 through the vertical PNP, so the channel is kept and the source resistance
 bounds the current.
@@ -308,7 +336,8 @@ detector fires, and the NOR keeps the clamp on while the hold node stays
 within a threshold of the falling rail. After a zap the clamp therefore turns
 on once and holds until the rail has discharged. In the CI run above it lets
 go with at most 0.41 mA of zap current left, 1.2 to 1.9 us after the zap at
-85 C and about 2.0 us at tt and 27 C (hbm runs of the clamp's design). At -40 C the record of
+85 C, and 1.96 us after a +2 kV zap at tt and 27 C (one signoff sim run of
+hbm on 2026-12-25). At -40 C the record of
 4 us ends with the gate still at the collapsed rail, where the clamp drains
 the floating rail at microamperes and never fires again.
 
@@ -320,15 +349,75 @@ The drawn clamp measures 167 um by 231 um. The VDD and VSS buses are two
 17.5 um Metal2 strips each, sized for 2.7 A for 150 ns, and every part of the
 clamp's N+ lies within 12.6 um of a substrate tie (layout/rules.py).
 
+VDD and VSS are labelled on their buses only, and the own check
+(layout/rules.py) fails a supply label that sits on metal narrower than its
+layer's 2 kV bus. The table below gives the resistance from each supply port
+to the drains and sources of the clamp NMOS, measured by nampad/ports.py on
+the clamp extracted with wiring resistance (``make rc`` on 2026-12-25), beside
+the bus resistance that the top level carries outside the clamp as an
+estimate. Joined holds every terminal at one voltage; worst is the single
+terminal farthest from the port.
+
+.. list-table:: Port-to-device resistance, drawn rail clamp
+   :header-rows: 1
+
+   * - Port
+     - Joined
+     - Worst terminal
+     - Top-level bus estimate
+   * - VDD
+     - 0.21 Ohm
+     - 3.42 Ohm
+     - 0.5 Ohm
+   * - VSS
+     - 0.10 Ohm
+     - 1.68 Ohm
+     - 0.5 Ohm
+
 8. HBM rating
 =============
 
 The IP is rated at 2 kV human-body model on an unpowered chip, into either
-pad at either polarity, returned through VSS or through VDD. Every 2 kV row
-of section 4 is met at the three sign-off corners at -40 and 85 C, and at the
-crossed corners of doc/crossings.rst. The rating rests on the budgets below,
-which the kit's models cannot check by themselves, because they have no
-avalanche or snapback. The worst figures are those of section 4.
+pad at either polarity, returned through VSS, through VDD or through the
+other pad with both rails floating. Every 2 kV row of section 4 is met at the
+three sign-off corners at -40 and 85 C, and at the crossed corners of
+doc/crossings.rst.
+
+The worst 2 kV zaps also run on the rail clamp extracted with its wiring
+resistance (``make rc`` on 2026-12-25, rc/rc.toml outside sign-off: ss
+devices with slow passives at 3.0 V and ff devices with fast passives at
+3.6 V, both at 85 C, both polarities, both pads, VSS and VDD returns, the
+pads as schematics). The table below gives the worst figure of those 16 zaps
+against the 2 kV limits of section 4.
+
+.. list-table:: 2 kV zaps, rail clamp with wiring resistance
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Limit
+   * - Peak drain-source voltage, every hv device
+     - 4.74 V (ss, -2 kV returned through VDD)
+     - at most 5.3 V (project)
+   * - Peak V(PROT)
+     - 3.80 V (ss, +2 kV returned through VSS)
+     - at most 4.5 V (project)
+   * - Peak VDD-VSS
+     - 2.92 V
+     - at most 5.0 V
+   * - Peak buffer gate to VSS
+     - 1.82 V
+     - at most 5.0 V
+   * - Clamp re-triggers
+     - 0
+     - 0 (project)
+   * - Peak Rs self-heating
+     - 76 K
+     - at most 254 K (project)
+
+The rating rests on the budgets below, which the kit's models cannot check by
+themselves, because they have no avalanche or snapback. The worst figures are
+those of section 4.
 
 .. list-table:: 2 kV budgets
    :header-rows: 1
@@ -342,7 +431,7 @@ avalanche or snapback. The worst figures are those of section 4.
    * - Peak V(PROT)
      - 4.5 V
      - keeps the buffer input and the pad devices below BVDSS
-   * - Peak drain-source voltage of every hv device, VSS or VDD return
+   * - Peak drain-source voltage of every hv device, every return
      - 5.3 V
      - the minimum BVDSS of both hv devices
    * - Rs self-heating
@@ -350,9 +439,12 @@ avalanche or snapback. The worst figures are those of section 4.
      - the plan's 4.4 mA/um ceiling for Rs, in the rppd's thermal model
 
 4 kV is not claimed. The locked 4 kV VDD-VSS stretch row is met, but the peak
-V(PROT) of section 4 misses its 5.0 V budget on a -4 kV zap, and a -4 kV zap
-returned through VDD reached 6.93 V across a pad device in a review run with
-ss devices and fast passives, above BVDSS.
+V(PROT) of section 4 misses its 5.0 V budget on a +4 kV zap (5.23 V at ss,
+85 C), and a -4 kV zap returned through VDD reached 6.93 V across a pad device
+in a review run of the earlier pads with ss devices and fast passives, above
+BVDSS. A -4 kV zap returned through VDD on the present pads, ss devices with
+fast passives, -40 C, reached 5.79 V (one signoff sim run on the schematic,
+2026-12-25); no row covers that return at 4 kV.
 
 The rating does not cover a powered chip. With VDD held at 3.6 V through
 10 Ohm, the detector sees no edge, the clamp stays off and a +2 kV zap drives
@@ -422,29 +514,33 @@ it and judge nothing.
      - ss 3.0 V -40 C
      - ff 3.6 V 85 C
    * - Peak VDD-VSS, transistors
-     - 1.911 V
-     - 1.910 V
-     - 1.893 V
+     - 2.298 V
+     - 2.213 V
+     - 2.370 V
    * - Peak VDD-VSS, model
-     - 1.953 V
-     - 1.976 V
-     - 1.907 V
+     - 2.317 V
+     - 2.288 V
+     - 2.334 V
    * - Error (model_hbm)
-     - 2.2 %
-     - 3.5 %
-     - 0.7 %
+     - 0.8 %
+     - 3.4 %
+     - 1.5 %
    * - Peak V(PROT), transistors / model
-     - 3.35 / 3.50 V
-     - 3.37 / 3.52 V
-     - 3.30 / 3.45 V
+     - 3.50 / 3.91 V
+     - 3.52 / 4.03 V
+     - 3.40 / 3.77 V
    * - -2 kV peak VDD-VSS, transistors / model
-     - 1.01 / 1.07 V
-     - 1.12 / 1.10 V
-     - 0.91 / 1.02 V
+     - 0.82 / 0.84 V
+     - 0.85 / 0.89 V
+     - 0.75 / 0.79 V
    * - -2 kV peak V(PROT), transistors / model
-     - 3.67 / 4.04 V
-     - 3.63 / 4.03 V
-     - 3.68 / 4.05 V
+     - 2.70 / 3.41 V
+     - 2.69 / 3.46 V
+     - 2.68 / 3.35 V
+
+The model's V(PROT) reads 0.4 to 0.8 V above the transistors' with the
+present pads, against about 0.15 V with the earlier pads. No row judges it,
+and its cause has not been traced.
 
 The same run gives the fitted figures below. The detector time constant is
 held by the project row model_detector_tau (0.8 to 1.6 us), which catches a
@@ -474,9 +570,9 @@ detector resistor drawn at half its length.
      - 1.23 V
      - 1.25 V
    * - Gate coupling capacitance, GCNMOS / GCPMOS
-     - 13.8 / 19.2 pF
-     - 15.0 / 21.1 pF
-     - 12.5 / 17.3 pF
+     - 3.79 / 6.31 pF
+     - 3.94 / 6.84 pF
+     - 3.61 / 5.78 pF
    * - Buffer gain, gain 1 / gain 4, transistors
      - 0.9920 / 3.9647
      - 0.9949 / 3.9690
@@ -513,37 +609,37 @@ schematics).
      - Transistors, gain 4
    * - 1 to 50 kHz
      - -115.1 to -115.2 dBc
-     - -114.7 dBc at 20 kHz
+     - -113.6 dBc at 20 kHz
      - -112.1 to -112.2 dBc
-     - -112.2 dBc at 20 kHz
+     - -112.1 dBc at 20 kHz
    * - 200 kHz
-     - -116.8 dBc
-     - -103.9 dBc
-     - -113.4 dBc
-     - -103.4 dBc
+     - -116.6 dBc
+     - -99.5 dBc
+     - -113.3 dBc
+     - -103.1 dBc
    * - 500 kHz
-     - -108.1 dBc
-     - -105.6 dBc
-     - -116.1 dBc
-     - -102.9 dBc
+     - -109.2 dBc
+     - -95.2 dBc
+     - -115.6 dBc
+     - -102.4 dBc
    * - 1 MHz
-     - -69.1 dBc
-     - -62.8 dBc
-     - -97.4 dBc
-     - -96.1 dBc
+     - -89.3 dBc
+     - -84.9 dBc
+     - -96.2 dBc
+     - -97.0 dBc
 
 Up to 50 kHz the model's THD is set by its buffer, whose third harmonic from
 the DC transfer lies within 0.3 dB of the transistor buffer's at every corner
 (model_hd3 and transistor_hd3 of the model bench). Above 100 kHz the pads'
 coupled gates reach weak inversion and the buffer's distortion grows with
-the output, and the model reads 1.3 to 13.2 dB lower than the transistors, so
-its THD there is an indication only.
+the output, and the model reads up to 17 dB lower than the transistors (and
+0.8 dB higher in gain 4 at 1 MHz), so its THD there is an indication only.
 
 The HBM sweep of doc/model.rst (0.5 to 4 kV, both pads and polarities) gives
-a peak VDD-VSS of 2.43 V and a V(PROT) of 5.00 V at +4 kV, and a clamp on-time
-of 1.94 us at +2 kV. The transistors give a worst 4 kV VDD-VSS of 2.69 V at tt
-over both polarities, pads and temperatures, and let the clamp go about
-2.0 us after a 2 kV zap at tt and 27 C.
+a peak VDD-VSS of 2.90 V and a V(PROT) of 5.46 V at +4 kV, and a clamp on-time
+of 1.92 us at +2 kV. The transistors give a worst 4 kV VDD-VSS of 2.96 V at tt
+over both polarities, pads and temperatures (CI run), and let the clamp go
+1.96 us after a +2 kV zap at tt and 27 C (section 7).
 
 10. Plots
 =========
@@ -570,13 +666,14 @@ and the layout picture is written by layout/rail_clamp.py.
   1.2 A for about 0.85 us (1 us ramp) or 45 mA (7 us ramp) before it lets go.
   Ramps of 10 us or slower draw microamperes.
 - The gate clamps hold the coupled gates at their rails during a zap, so the
-  pad devices see up to about 5 V from gate to source at 4 kV and 3.7 V at
-  2 kV. hbm prints this figure; no budget is set.
+  pad devices see up to 3.1 V from gate to source at 4 kV and 2.9 V at 2 kV
+  (CI run). hbm prints this figure; no budget is set.
 - 3.6 V exceeds the kit's 3.3 V gate rating. Every device has the length at
   which the kit rates 3.3 V on the gate (NMOS 0.6 um, PMOS 0.5 um or longer);
   the top of the supply range is an overstress of that rating.
 - Fast input signals couple onto the pad devices' gates, so the THD through
-  the pads rises steeply above 500 kHz (section 9).
+  the pads rises above 100 kHz: -99.5 dBc at 200 kHz and -84.9 dBc at 1 MHz
+  in gain 1 (section 9).
 - The GCPMOS drain in its n-well is a vertical PNP into the substrate. The
   top level carries it as a pnpMPA estimate. A pad driven above VDD injects
   current into the substrate, and the pad layout needs double guard rings.
@@ -584,3 +681,6 @@ and the layout picture is written by layout/rail_clamp.py.
   into the substrate.
 - Only the rail clamp is drawn. The pads, the buffer and the bus are
   schematics with estimated wire loads, ESD-bus resistance and substrate PNP.
+  The pads' capacitance of section 5 leaves out the bond pad and the pad's
+  wiring, and their leakage at ff, 85 C grew with the wider pad devices
+  (9 mm GCNMOS, 6 mm GCPMOS).

@@ -2,9 +2,9 @@
 .. design_review.rst    review findings, fixes and the runs that cover them
 .. ------------------------------------------------------------------------------
 
-=========================
+==========================
 nampadbuffer design review
-=========================
+==========================
 
 1. Findings on the plan
 =======================
@@ -449,3 +449,97 @@ of series inductance and ten of 38 -4 kV zaps returned through VDD, which
 stopped with "timestep too small"; of those that finished, the worst peak Vds
 was 6.93 V. Hot-plug ramps of 1 to 7 us draw up to 1.2 A for 0.85 us, as the
 landed clamp did.
+
+8. Review of the signed-off design
+==================================
+
+The signed-off design (rail clamp drawn and extracted, SIGNOFF PASS on both
+configurations) was reviewed by one reviewer with no part in it, who read the
+netlists, benches, layout script and extracted netlists and worked cases with
+short simulations. A review of the plan for the drawn pads followed, by hand.
+The table below gives the findings on the pad protection and the clamp's
+layout with the run or check that covers each now. Figures of the R+C runs
+come from ``make rc``, the crossings from ``make crossings`` and the pad
+capacitance from ``make input``, all on 2026-12-25 with the pads as
+schematics; the sign-off figures from the CI run that the README names.
+
+.. list-table:: Review of the signed-off design
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D6
+     - The clamp's VDD port was a label on a 0.6 um Metal2 driver track,
+       10.9 Ohm from the clamp's drains against 0.10 Ohm for VSS. With wiring
+       resistance extracted, ss devices, 85 C, -2 kV into INP returned through
+       VDD: peak Vds 5.71 V, VDD-VSS 4.33 V, one re-trigger. LVS and the
+       capacitance-only extraction, which merges each net, both passed it.
+     - serious
+     - layout/rail_clamp.py labels VDD and VSS on their buses only. The own
+       check (layout/rules.py) fails a supply label on metal narrower than
+       its layer's 2 kV bus (17.19 um of Metal2). Sign-off stays on the
+       capacitance-only extraction; the worst zaps also run on an R+C
+       extraction from rc/rc.toml, outside sign-off.
+     - Planted case tests/faults/supply_track_label.patch (the old track
+       label) in signoff/rail_clamp.toml, caught by the port rule: "VDD on
+       0.600 um of Metal2". nampad/ports.py on the R+C extraction: 0.21 Ohm
+       (VDD) and 0.10 Ohm (VSS) joined, against the top level's 0.5 Ohm bus
+       estimates. make rc, 16 zaps (ss and ff, 85 C, +-2 kV, both pads, VSS
+       and VDD returns): peak Vds 4.74 V (ss, -2 kV returned through VDD),
+       V(PROT) 3.80 V, VDD-VSS 2.92 V, buffer gate 1.82 V, Rs 76 K, no
+       re-trigger; every 2 kV row met.
+   * - P1
+     - Each pad presented 36 to 43 pF at 20 kHz, 33 to 38 pF of it coupling.
+       Cutting the coupling removes gate drive from the two zaps that rely on
+       it: +2 kV returned through VSS (GCNMOS) and -2 kV returned through VDD
+       (GCPMOS).
+     - serious
+     - Coupling cut to 3 pF (GCNMOS) and 6 pF (GCPMOS), with the GCNMOS
+       widened from 3 to 9 mm and the GCPMOS from 4 to 6 mm, because at ss a
+       millimetre of GCNMOS adds 0.36 pF at the pad where a picofarad of
+       coupling adds 1.1 pF. The GCPMOS gate takes about 0.45 of PROT-VDD
+       on the -2 kV zap, not the 0.6 of the review's estimate; the width
+       carries the rest. Three attempts are in the design notes, section 1.
+     - make input: 17.1 pF (tt), 18.3 pF (ss), 16.0 pF (ff) at INP, goal at
+       most 20 pF, pads as schematics, no wiring. Every HBM row at the three
+       sign-off corners (CI run) and at the crossings: worst 2 kV Vds on the
+       VDD return 4.63 V at ss, 85 C and 4.80 V with ss devices and fast
+       passives, 85 C. The row on
+       the capacitance comes with the drawn pad, at its extracted figure.
+   * - PP
+     - No bench zapped one pad returned through the other with both rails
+       floating, a pin combination of JS-001 practice. The review measured
+       4.40 V of Vds on the return pad's GCPMOS, 5.73 V between the PROT
+       nodes and 1.38 V from an OTA input gate to its tail, all inside the
+       budgets.
+     - moderate
+     - The hbm bench takes to_pad = 1 for this return (tester in
+       benches/hbm_tester.inc) and prints the peak between the PROT nodes
+       (prot_prot_peak_v) and from each OTA input gate to its tail and fold
+       (input_oxide_peak_v). Project rows hbm_pad_vds_2kv,
+       hbm_pad_gate_2kv, hbm_pad_oxide_2kv, hbm_pad_retrigger_2kv and
+       hbm_pad_rs_rise_2kv, at both polarities, both pads, -40 and 85 C.
+     - Sign-off at the three corners (CI run): peak Vds 4.19 V (ss, +2 kV,
+       85 C), buffer gate 1.69 V, input oxide 1.26 V, Rs 76 K, no
+       re-trigger, 5.39 V between the PROT nodes. Crossings: peak Vds
+       4.23 V, input oxide 1.31 V, buffer gate 1.78 V, no re-trigger (ss
+       devices and fast passives, 85 C).
+
+The review's other findings are left for later work and are not covered by
+any run here: D7 (the gain pin's levels from 1.2 V logic), M1 (the ADC's
+sampling kick), M2 (gain error quoted at the pads), M3 (mismatch figures and
+the common-mode comment of cells/cmfb.spice) and M4 (the slew statement).
+The findings P2 to P8 of the review of the plan concern the drawn pads,
+power-down and the drawn core, none of which is built yet; P6 and P7 come
+with the drawn pad.
+
+The finger merge asked for by that review sums the junction areas and
+perimeters of each group of parallel fingers. layout/merge.py writes the group
+as one finger with m copies whose as, ad, ps and pd are the group's averages,
+so that m times each equals the sum. A single device with the summed width
+and finger count read the 2 kV peak VDD-VSS 13 mV low, because the kit gives
+each instance one fixed gate resistance (design notes, section 4).

@@ -101,6 +101,36 @@ schematic.
      - A gate left floating near 0.5 V on a collapsed rail counted as on.
      - The count takes the gate as on only above half of VDD plus 50 mV and
        above 0.6 V, and as off below 0.5 V.
+   * - each pad presented 36 to 43 pF at 20 kHz (make input, three sign-off
+       corners), 33 to 38 pF of it the two coupling capacitors
+     - Ccn (15 pF) and Ccp (20 pF) were sized for gate drive on the two
+       coupled zaps, and the gate resistors hold them to the rails at signal
+       frequencies, so each adds its whole value at the pad.
+     - Three attempts, figures on the schematic pad with the top level's PNP
+       and wire loads at tt/ss/ff, the next three notes. The third is kept:
+       16.5/17.6/15.4 pF on the pad alone, 17.1/18.3/16.0 pF at INP in the
+       whole circuit.
+   * - attempt 1, Ccn 6 pF and Ccp 8 pF on the 3 mm GCNMOS and 4 mm GCPMOS:
+       18.2/19.8/16.7 pF, but PROT-VDD reached 5.20 V at ss and 5.40 V with
+       ss devices and fast passives, 85 C, on a -2 kV zap returned through
+       VDD (row hbm_vdd_vds_2kv at most 5.3 V)
+     - On that zap the GCPMOS gate, with 8 pF against its gate capacitance,
+       follows PROT by too small a share, and the 3 mm GCNMOS, which turns on
+       through its gate clamp, carries too little of the rest.
+     - Width buys more than coupling: at ss a millimetre of GCNMOS adds
+       0.36 pF at the pad, a picofarad of Ccn 1.1 pF.
+   * - attempt 2, 5 mm GCNMOS, Ccn 3 pF, Ccp 8 pF: 15.9/17.2/14.7 pF, every
+       row met, PROT-VDD 5.07 V with ss devices and fast passives, 85 C
+     - 0.23 V of margin on hbm_vdd_vds_2kv, with the pad not yet drawn.
+     - Attempt 3.
+   * - attempt 3, 9 mm GCNMOS, 6 mm GCPMOS, Ccn 3 pF, Ccp 6 pF:
+       16.5/17.6/15.4 pF, PROT-VDD 4.80 V with ss devices and fast passives,
+       85 C, and 4.63 V at ss
+     - The GCPMOS gate now takes about 0.45 of PROT-VDD against 0.6 before,
+       and the width carries the rest. The wider drains raise the leakage at
+       ff, 85 C from -26 to -31 nA at 1.65 V.
+     - Kept. Rg raised to 8.7 and 9.3 kOhm, so that the gate constants stay
+       at 105 to 135 ns. The substrate PNP estimate follows the 6 mm drain.
 
 2. Buffer
 =========

@@ -49,70 +49,99 @@ The top level is `nampadbuffer` in cells/nampadbuffer.spice.
 The table below gives the worst figure of every row of the specification and
 of the project's own rows over the three sign-off corners (tt 3.3 V 27 C;
 ss 3.0 V -40 C with slow passives; ff 3.6 V 85 C with fast passives), from
-one whole `bash .ci/run` on a clean clone on 2026-12-25 (`signoff run
+one whole `bash .ci/run` on a clean clone on 2026-12-25, 145 s (`signoff run
 signoff/nampadbuffer.toml`, SIGNOFF PASS). Every bench simulates the rail clamp
 from its extracted layout (capacitance only) and the other blocks from their
 schematics, with estimated wire loads. HBM rows run at both 2 kV polarities,
-both pads and -40 and 85 C at each corner. The model rows compare the
-Verilog-A model with those transistors.
+both pads and -40 and 85 C at each corner, returned through VSS unless the
+row names the VDD return or the other pad (pad to pad, both rails floating).
+The model rows compare the Verilog-A model with those transistors.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.12 V | ss, +2 kV, 85 C | met, extracted clamp |
+| hbm_vddvss: peak VDD-VSS, 2 kV | at most 5.0 V | 2.50 V | ss, +2 kV, 85 C | met, extracted clamp |
 | hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 1.87 V | ss, +2 kV, -40 C | met, extracted clamp |
-| hbm_vddvss_4kv (stretch) | at most 5.5 V | 2.87 V | ss, +4 kV, 85 C | met, extracted clamp |
+| hbm_vddvss_4kv (stretch) | at most 5.5 V | 3.13 V | ss, +4 kV, 85 C | met, extracted clamp |
 | clamp_leakage | at most 2 uA | 0.0145 uA | ff | met, extracted clamp |
 | ramp_current: 10 us VDD ramp | at most 5 mA | 0.0085 mA | ss | met, extracted clamp |
 | function_typical: gain error | at most 10 % | 0.89 % | tt | met |
 | function: gain error | at most 10 % | 0.99 % | ff | met |
-| thd_gain1 | at most -70 dBc | -113.8 dBc | ff | met |
-| thd_gain1_mismatch (10 samples) | at most -70 dBc | -114.1 dBc | tt, sample 5 | met |
-| thd_gain1_80 (stretch) | at most -80 dBc | -113.8 dBc | ff | met |
+| thd_gain1 | at most -70 dBc | -112.7 dBc | ff | met |
+| thd_gain1_mismatch (10 samples) | at most -70 dBc | -113.3 dBc | tt, sample 10 | met |
+| thd_gain1_80 (stretch) | at most -80 dBc | -112.7 dBc | ff | met |
 | thd_gain4 | at most -66 dBc | -110.5 dBc | ss | met |
 | noise_gain4: 10 Hz to 100 kHz | at most 30 uVrms | 16.5 uVrms | ff | met |
 | power | at most 5 mW | 3.24 mW | tt only | met |
 | stability_dm: phase margin | at least 60 deg | 77.2 deg | ss | met |
 | stability_cm: phase margin | at least 45 deg | 71.9 deg | ss | met |
 | startup: settling, 10 us and 1 ms ramps | at most 20 us | 0.55 us | ss, 10 us ramp | met |
-| model_hbm: model against transistors, peak VDD-VSS at 2 kV | at most 10 % | 3.46 % | ss | met, model and extracted clamp |
-| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.47 V | ss, -2 kV, 85 C | met |
-| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 4.03 V | ss, -2 kV, 85 C | met |
-| hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.84 V | ss, -2 kV, 85 C | met |
+| model_hbm: model against transistors, peak VDD-VSS at 2 kV | at most 10 % | 3.38 % | ss | met, model and extracted clamp |
+| hbm_vds_2kv (project): peak Vds | at most 5.3 V | 3.39 V | ss, +2 kV, 85 C | met |
+| hbm_vprot_2kv (project): peak V(PROT) | at most 4.5 V | 3.71 V | ss, +2 kV, 85 C | met |
+| hbm_vdd_vds_2kv (project): peak Vds, zap to VDD | at most 5.3 V | 4.63 V | ss, -2 kV, 85 C | met |
 | hbm_retrigger_2kv (project): clamp re-triggers | at most 0 | 0 | every corner | met |
 | hbm_vdd_retrigger_2kv (project): re-triggers, zap to VDD | at most 0 | 0 | every corner | met |
+| hbm_rs_rise_2kv (project): Rs self-heating | at most 254 K | 76 K | ss, -2 kV, 85 C | met |
+| hbm_pad_vds_2kv (project): peak Vds, pad to pad | at most 5.3 V | 4.19 V | ss, +2 kV, 85 C | met |
+| hbm_pad_gate_2kv (project): buffer gate to VSS, pad to pad | at most 5.0 V | 1.69 V | ss, +2 kV, -40 C | met |
+| hbm_pad_oxide_2kv (project): OTA input gate oxide, pad to pad | at most 5.0 V | 1.26 V | ff, +2 kV, 85 C | met |
+| hbm_pad_retrigger_2kv (project): re-triggers, pad to pad | at most 0 | 0 | every corner | met |
+| hbm_pad_rs_rise_2kv (project): Rs self-heating, pad to pad | at most 254 K | 76 K | ss, +2 kV, 85 C | met |
 | step_false_trigger (project): clamp gate, 0.6 V 1 ns step | at most 0.3 V | 0.012 V | ff | met |
 | step_fired_release (project): current after a powered fire | at most 2 uA | 0.015 uA | ff | met |
-| hbm_rs_rise_2kv (project): Rs self-heating | at most 254 K | 76 K | ss, -2 kV, 85 C | met |
 | thd_cm_ripple (project): output CM ripple | at most 5 mV | 0.017 mV | ss | met |
 | headroom_swing (project): OTA Vds above saturation, full swing | at least 0.15 V | 0.229 V | ss | met |
-| unpowered_pad_current (project): pad current, VDD off | at most 2 mA | 1.77 mA | ff | met |
-| model_detector_tau (project): fitted detector time constant | 0.8 to 1.6 us | 0.947 to 1.367 us | ff, ss | met, extracted clamp |
-| hbm_vds_4kv (project, stretch) | at most 5.3 V | 5.03 V | ss, -4 kV, 85 C | met |
-| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 6.07 V | ss, -4 kV, 85 C | missed |
+| unpowered_pad_current (project): pad current, VDD off | at most 2 mA | 1.79 mA | ff | met |
+| model_detector_tau (project): fitted detector time constant | 0.8 to 1.6 us | 0.946 to 1.366 us | ff, ss | met, extracted clamp |
+| hbm_vds_4kv (project, stretch) | at most 5.3 V | 4.59 V | ss, +4 kV, 85 C | met |
+| hbm_vprot_4kv (project, stretch) | at most 5.0 V | 5.23 V | ss, +4 kV, 85 C | missed |
 
-The worst 2 kV VDD-VSS figure comes from the zap itself: the peak of 2.12 V
-lies 2.7 ns into the discharge. The clamp turns on once and holds until the
+The worst 2 kV VDD-VSS figure comes from the zap itself: the peak of 2.50 V
+lies 2.2 ns into the discharge. The clamp turns on once and holds until the
 rail has discharged, and it lets go with at most 0.41 mA of zap current left.
-At 4 kV, V(PROT) misses the plan's 5.0 V budget on the negative zap through
-the pad path, so 4 kV is not claimed. The HBM rating covers the unpowered
-chip only.
+Pad to pad (one pad zapped, the other returned, both rails floating) the peak
+between the two PROT nodes is 5.39 V and the OTA input gate oxide sees 1.26 V.
+At 4 kV, V(PROT) misses the plan's 5.0 V budget on the positive zap (5.23 V),
+so 4 kV is not claimed. The HBM rating covers the unpowered chip only.
 
 Every row is also met at the 16 crossed corners of crossings/crossings.toml
-except the 4 kV V(PROT) stretch row (6.14 V), including 100 kit-mismatch
+except the 4 kV V(PROT) stretch row (5.19 V), including 100 kit-mismatch
 samples of the ramp with ff devices and slow passives (doc/crossings.rst,
-`make crossings` on 2026-12-25). Closed-loop bandwidth is 0.67 MHz in gain 1
-and 0.70 MHz in gain 4 (func, tt, same CI run). The review findings and what
+`make crossings` on 2026-12-25). Closed-loop bandwidth is 0.74 MHz in gain 1
+and 0.78 MHz in gain 4 (func, tt, same CI run). The review findings and what
 covers them are in doc/design_review.rst, and the failures met on the way in
 doc/failures.rst.
 
+The worst 2 kV zaps also run on the rail clamp extracted with its wiring
+resistance (`make rc` on 2026-12-25, rc/rc.toml, outside sign-off: ss and ff,
+85 C, both polarities, pads and rail returns, pads as schematics). Every
+2 kV row is met there: peak Vds 4.74 V (ss, -2 kV returned through VDD),
+V(PROT) 3.80 V, VDD-VSS 2.92 V, no re-trigger. The clamp's ports lie 0.21 Ohm
+(VDD) and 0.10 Ohm (VSS) from its devices, against the top level's 0.5 Ohm
+bus estimates.
+
+Each pad presents 17.1 pF at 20 kHz at tt, 18.3 pF at ss and 16.0 pF at ff
+(`make input` on 2026-12-25, pads as schematics without wiring, extracted
+clamp), against a goal of at most 20 pF; the earlier pads presented 36 to
+43 pF. The datasheet (doc/datasheet.rst) gives the leakage, the limits with
+VDD off, the clamp's on-time and port resistances, the HBM rating and the
+model.
+
 The Verilog-A model (model/nampadbuffer.va) is fitted at each corner to
 transistor runs of every block, and its peak VDD-VSS on the same 2 kV zap
-differs from the transistors' by 2.2 % at tt, 3.5 % at ss and 0.7 % at ff
+differs from the transistors' by 0.8 % at tt, 3.4 % at ss and 1.5 % at ff
 (model bench, same CI run). `make model` runs its long records, THD from
-1 kHz to 1 MHz and HBM from 0.5 to 4 kV, into doc/model.rst. The datasheet
-(doc/datasheet.rst) gives the pads' input capacitance (36 to 43 pF at 20 kHz)
-and leakage, the limits with VDD off, the clamp's on-time, the HBM rating and
-the model.
+1 kHz to 1 MHz and HBM from 0.5 to 4 kV, into doc/model.rst.
+
+The CI run took 145 s on 8 cores. The benches simulate the clamp from the
+netlist of layout/merge.py, which joins its 409 extracted MOS fingers into
+10 devices of m copies each. One 2 kV zap at tt (`signoff sim`, one thread,
+three runs each on 2026-12-25) takes 3.7 to 4.5 s on the merged netlist
+against 2.4 to 2.8 s with the clamp as a schematic, 1.43 to 1.58 times. The
+simulation itself takes 1.9 to 2.0 s in both; the rest of the merged run is
+signoff's extraction and LVS match of the clamp, which it makes once per call
+whatever the number of zaps. The finger-by-finger netlist took 16.4 s a zap
+with the earlier pads.
 
 The plots below are written by `make plots` from the hbm and thd_g1 benches
 at tt, with the extracted rail clamp, by `make model` from the model, and by
@@ -140,7 +169,11 @@ length, which the model bench's fitted time constant (row model_detector_tau)
 catches, and tests/faults/open_trim_leg.patch ties the common-mode trim legs
 to VSS, which the start-up bench catches. The drawn rail clamp has its own
 configuration, signoff/rail_clamp.toml: the kit's DRC, LVS, extraction, the
-leakage row and a planted layout fault.
+leakage row and two planted layout faults, which the own check of
+layout/rules.py catches: tests/faults/middle_ties_dropped.patch drops the
+substrate ties in the middle of the clamp (LU.b), and
+tests/faults/supply_track_label.patch labels VDD on a 0.6 um driver track
+(port rule).
 
 ## 5. Use
 
@@ -161,7 +194,7 @@ has changed.
 | `make thd RANGE=4 [FREQ=2e5,1e6]` | THD in gain 1 or 4 through 1 kOhm, at 20 kHz or at each FREQ |
 | `make gds` | draws the rail clamp (build/layout/rail_clamp.gds) and runs the own LU.b, wide-metal and supply port check |
 | `make extracted` | `make gds`, Magic's capacitance-only netlist (build/magic) and the netlist with parallel fingers merged by layout/merge.py (build/extracted/rail_clamp_merged.spice), which sign-off and every bench simulate |
-| `make layout` | `make extracted`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout fault) and hbm and leak of the whole circuit on the extracted clamp |
+| `make layout` | `make extracted`, then `signoff run signoff/rail_clamp.toml` (DRC, LVS, extraction, leakage, layout faults) and hbm and leak of the whole circuit on the extracted clamp |
 | `make rc` | worst 2 kV zaps on the rail clamp extracted with wiring resistance (rc/rc.toml, ss and ff, 85 C, both polarities, pads and returns) and the port-to-device resistances of nampad/ports.py |
 | `make crossings` | every bench at the crossed corners of crossings/crossings.toml, rewrites doc/crossings.rst |
 | `make plots` | datasheet plots at tt, rewrites doc/img/hbm_2kv.png and thd_g1_spectrum.png |
