@@ -35,11 +35,11 @@ xdut INP INN OUTP OUTN G4 VDD 0 nampadbuffer
 * ------------------------------------------------------------------------------
 * Leakage is read on a separate pad cell whose PROT carries only the pad
 * devices, because in the buffer the 50 kOhm input resistor draws microamperes
-* and a difference of two such currents cannot resolve picoamperes. The top
-* level's substrate PNP is left out, because it stays reverse biased and moves
-* the figures by about 1 %.
+* and a difference of two such currents cannot resolve picoamperes. The
+* substrate PNP is the GCPMOS drain junction, so it stays as in the top level.
 Vpad    pad    0 pwl(0 0 10u 0.65 40u 0.65 41u 1.65 80u 1.65 81u 2.65)
 Xpad    pad prot VDD 0 esd_pad
+XQsub   0   VDD  prot pnpMPA a=1140p p=6228u ac=7800p pc=810u
 
 .csparam freq={fin}
 

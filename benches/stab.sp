@@ -32,12 +32,15 @@ Cload_n OUTN  0 5p
 * ------------------------------------------------------------------------------
 * The OTA drives ota_p and ota_n, and the loops are broken between them and
 * OUTP, OUTN, where the loads, the feedback network and the sense resistors sit.
-* The pad wire and substrate estimates are left out, because they are small
-* beside the pad cells' own capacitance and the PNP stays off in use.
+* The pad wire estimates are left out, because they are small beside the pad
+* cells' own capacitance. The substrate PNPs stay, because they carry the
+* GCPMOS drain junctions.
 Rbus_vdd VDD vdd_pad 0.5
 Rbus_vss VSS vss_pad 0.5
 Xpadp INP prot_p vdd_pad vss_pad esd_pad
 Xpadn INN prot_n vdd_pad vss_pad esd_pad
+XQsubp vss_pad vdd_pad prot_p pnpMPA a=1140p p=6228u ac=7800p pc=810u
+XQsubn vss_pad vdd_pad prot_n pnpMPA a=1140p p=6228u ac=7800p pc=810u
 Xclamp VDD VSS rail_clamp
 Xgain prot_p prot_n sum_p sum_n OUTP OUTN G4 VDD VSS gain_net
 Xota  sum_p sum_n ota_p ota_n cmc vbp vbpc vbn vbnc VDD VSS fd_ota

@@ -17,7 +17,13 @@ XCcn  PROT   gate_n     cap_cmim     w=45u   l=45u           $ 3 pF: V(PROT) 3.7
 XRgn  gate_n VSS    VSS rppd         w=2u    l=67u   b=0     $ 8.7 kOhm: 110 to 130 ns with the gate node, 3 mV ripple
 
 * pull-up to VDD
+* The drain's p+ to n-well junction is the emitter of the top level's
+* substrate PNP, which carries its capacitance, its current into VDD and its
+* collector path into the substrate. XMp's drain therefore carries none, and
+* the source keeps the kit's formula for 600 fingers (layout/merge.py zeroes
+* the drawn drain the same way).
 XMp   PROT   gate_p VDD VDD sg13_hv_pmos w=6000u l=0.5u ng=600 $ 6 mm: PROT-VDD 4.6 V on a -2 kV zap to VDD, ss 85 C
++ as=1143p ps=6248.6u ad=0 pd=0
 XCcp  PROT   gate_p     cap_cmim     w=63u   l=63u           $ 6 pF: the same zap, gate at 0.45 of PROT-VDD
 XRgp  gate_p VDD    VSS rppd         w=2u    l=72u   b=0     $ 9.3 kOhm: 105 to 135 ns with the gate node, 5 mV ripple
 
