@@ -36,7 +36,7 @@ SETUP  = $(BUILD)/.setup
 HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
 # worst zaps on the resistance and capacitance extraction
-RC_CORNERS = ss_3v00_m40c,ff_3v60_85c
+RC_CORNERS = ss_3v00_m40c,ff_3v60_85c,ss_bcs_3v00_85c
 RC_KV      = 2,-2
 RC_PAD     = 1,2
 RC_RETURN  = 0,1
@@ -69,14 +69,31 @@ typ: $(DRAWN)
 	$(SIM) $(CONFIG) func thd_g1 noise_g4 power leak --corner $(CORNER) --samples 0 \
 	  -j $(JOBS) --out $(BUILD)/typ
 
+# rows of each kind of zap, by return and kV
+HBM_ROWS_VSS_2 = hbm_vddvss hbm_gate hbm_vds_2kv hbm_vprot_2kv hbm_retrigger_2kv hbm_rs_rise_2kv
+HBM_ROWS_VSS_4 = hbm_vddvss_4kv hbm_vds_4kv hbm_vprot_4kv
+HBM_ROWS_VDD_2 = hbm_vdd_vds_2kv hbm_vdd_retrigger_2kv
+HBM_ROWS_VDD_4 = hbm_vdd_vds_4kv hbm_vdd_rs_rise_4kv
+HBM_ROWS_PAD_2 = hbm_pad_vds_2kv hbm_pad_gate_2kv hbm_pad_oxide_2kv hbm_pad_retrigger_2kv hbm_pad_rs_rise_2kv
+HBM_ROWS       = $(HBM_ROWS_$(RETURN)_$(patsubst -%,%,$(KV)))
+
 # RETURN is VSS or VDD (the other rail floats), or PAD (the other pad, both
-# rails floating)
+# rails floating). signoff sim judges every row of the bench on whatever ran,
+# so the target prints the zap's peaks and only the rows of its own kind of
+# zap; the whole output stays in sim.log beside the runs.
 hbm: $(DRAWN)
 	@case "$(PIN)" in INP) pad=1 ;; INN) pad=2 ;; *) echo "hbm: PIN is INP or INN"; exit 1 ;; esac; \
 	case "$(RETURN)" in VSS) ret="to_vdd=0 --at to_pad=0" ;; VDD) ret="to_vdd=1 --at to_pad=0" ;; \
 	  PAD) ret="to_vdd=0 --at to_pad=1" ;; *) echo "hbm: RETURN is VSS, VDD or PAD"; exit 1 ;; esac; \
+	out=$(BUILD)/hbm/$(KV)kv_$(PIN)_$(RETURN); mkdir -p $$out; \
 	$(SIM) $(CONFIG) hbm --corner $(CORNER) --at kv=$(KV) --at pad=$$pad --at $$ret \
-	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $(BUILD)/hbm/$(KV)kv_$(PIN)_$(RETURN)
+	  $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS) --out $$out/sim > $$out/sim.log 2>&1; status=$$?; \
+	grep -E '^hbm |^Not a sign-off' $$out/sim.log | sed -e '/^hbm /s/, /\n    /g'; \
+	rows="$(HBM_ROWS)"; \
+	for row in $$rows; do grep -E "^row $$row," $$out/sim.log || { echo "hbm: row $$row not printed"; status=1; }; done; \
+	[ -n "$$rows" ] || echo "hbm: no row holds a $(KV) kV zap returned through $(RETURN)"; \
+	echo "hbm: rows of other zaps left out, whole output in $$out/sim.log"; \
+	exit $$status
 
 # FREQ (a comma list) runs thd_freq there instead of the 20 kHz row bench
 thd: $(DRAWN)

@@ -142,10 +142,16 @@ foreach node xdut.xclamp.detect xdut.xclamp.drive1 xdut.xclamp.drive2 xdut.xclam
 end
 
 * series resistor heating
+* XRs keeps its name and its sw_et through layout/merge.py. A rise of 0 K
+* means that self-heating was not simulated, so the run fails.
 if zap_pad = 1
   let rise = vecmax(v(xdut.xpadp.xrs.dt))
 else
   let rise = vecmax(v(xdut.xpadn.xrs.dt))
+end
+if rise < 1e-3
+  echo "hbm: series resistor heating not simulated"
+  quit 1
 end
 
 * clamp release

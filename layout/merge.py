@@ -15,6 +15,9 @@ ELEMENTS = set("CRLDQX")
 JUNCTIONS = ("as", "ad", "ps", "pd")
 SWAPPED   = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
+# resistor models that can carry self-heating
+RESISTORS = {"rppd", "rsil", "rhigh"}
+
 # output units, as Magic writes them
 UNITS = {"w": "u", "l": "u", "ps": "u", "pd": "u", "as": "p", "ad": "p"}
 
@@ -130,6 +133,63 @@ class Finger:
 
 
 # ------------------------------------------------------------------------------
+# Level-above devices
+# ------------------------------------------------------------------------------
+# Magic's resistance extraction splits a net into nodes named NET__label...,
+# so a net given here also takes those nodes.
+def on(node, net):
+    return node == net or node.startswith(net + "__")
+
+
+# A MOS junction that a substrate PNP of the level above already carries is
+# zeroed on that side, so that the junction is counted once. The other side
+# keeps its drawn area, because an as of 0 makes the kit's card take its own
+# formula for both sides.
+def drop_junction(fingers, model, net):
+    found = 0
+    for finger in fingers:
+        if finger.model.lower() != model or not (on(finger.drain, net) or on(finger.source, net)):
+            continue
+        if not finger.totals:
+            raise Unmerged(f"{finger.name} on {net} has no junction sizes to drop")
+        if on(finger.drain, net) and on(finger.source, net):
+            raise Unmerged(f"{finger.name} has both sides on {net}")
+        if on(finger.source, net):
+            finger.turn()
+        finger.totals["ad"] = finger.totals["pd"] = Decimal(0)
+        found += 1
+    if not found:
+        raise Unmerged(f"no {model} on net {net} to drop a junction from")
+    return found
+
+
+def heat(lines, name, ends, parameter):
+    """The one resistor between ends renamed to name, with its self-heating
+    switched by the subcircuit parameter of the same name as the kit's."""
+    first, second = ends
+    between = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or tokens[0][0].upper() != "X":
+            continue
+        heads = [token for token in tokens if "=" not in token]
+        if len(heads) == 5 and heads[4].lower() in RESISTORS and \
+                ((on(heads[1], first) and on(heads[2], second)) or (on(heads[1], second) and on(heads[2], first))):
+            between.append(index)
+    if len(between) != 1:
+        raise Unmerged(f"{len(between)} resistors between {' and '.join(ends)}, self-heating needs exactly one")
+    index = between[0]
+    tokens = lines[index].split()
+    if any(token.lower().startswith(f"{parameter}=") for token in tokens):
+        raise Unmerged(f"{tokens[0]} already sets {parameter}")
+    lines[index] = " ".join([name] + tokens[1:] + [f"{parameter}={{{parameter}}}"])
+    subckts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(subckts) != 1:
+        raise Unmerged(f"{len(subckts)} subcircuits, self-heating needs exactly one")
+    lines[subckts[0]] += f" {parameter}=0"
+
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 def statements(lines):
@@ -148,8 +208,10 @@ def statements(lines):
         yield group
 
 
-def merge(text, models=MOS_MODELS):
-    """The merged lines and the counts of instances in and out."""
+def merge(text, models=MOS_MODELS, drops=(), heated=None):
+    """The merged lines and the counts of instances in and out. drops holds
+    (model, net) pairs whose MOS junction on net is zeroed, and heated is
+    (name, ends) of the resistor that carries self-heating."""
     lines = text.splitlines()
     out = []
     scopes = []
@@ -206,7 +268,13 @@ def merge(text, models=MOS_MODELS):
         raise Unmerged("a .subckt has no .ends")
     if counts["in"] == 0:
         raise Unmerged("no instance found")
-    return [item if isinstance(item, str) else item.line() for item in out], counts
+    fingers = [item for item in out if not isinstance(item, str)]
+    for model, net in drops:
+        counts["dropped"] = counts.get("dropped", 0) + drop_junction(fingers, model, net)
+    lines = [item if isinstance(item, str) else item.line() for item in out]
+    if heated:
+        heat(lines, *heated, "sw_et")
+    return lines, counts
 
 
 def main(argv=None):
@@ -214,14 +282,31 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path, help="extracted netlist, capacitance only")
     parser.add_argument("--out", type=Path, required=True, help="merged netlist")
     parser.add_argument("--model", action="append", default=[], help="one more MOS model to merge")
+    parser.add_argument("--drop-junction", action="append", default=[], metavar="MODEL:NET",
+                        help="zero the junction on NET of every MODEL device, which a PNP above carries")
+    parser.add_argument("--heat", metavar="NAME:NET:NET",
+                        help="rename the one resistor between the nets to NAME and give it sw_et")
     args = parser.parse_args(argv)
+
+    drops = []
+    for given in args.drop_junction:
+        model, _, net = given.partition(":")
+        if not model or not net:
+            parser.error(f"--drop-junction {given}: give MODEL:NET")
+        drops.append((model.lower(), net))
+    heated = None
+    if args.heat:
+        parts = args.heat.split(":")
+        if len(parts) != 3 or not all(parts):
+            parser.error(f"--heat {args.heat}: give NAME:NET:NET")
+        heated = (parts[0], tuple(parts[1:]))
 
     # A failed merge leaves no netlist behind, so that no stale one is simulated.
     if args.out.is_file():
         args.out.unlink()
     try:
         text = args.netlist.read_text()
-        lines, counts = merge(text, MOS_MODELS | {model.lower() for model in args.model})
+        lines, counts = merge(text, MOS_MODELS | {model.lower() for model in args.model}, drops, heated)
     except (OSError, UnicodeDecodeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
@@ -234,6 +319,10 @@ def main(argv=None):
     args.out.write_text("\n".join([first] + lines) + "\n")
     print(f"merge: {args.netlist}: {counts['in']} instances, {counts['mos_in']} of them MOS, "
           f"into {counts['out']} with {counts['mos_out']} MOS; wrote {args.out}")
+    if drops:
+        print(f"merge: junction dropped on {counts['dropped']} merged MOS ({', '.join(args.drop_junction)})")
+    if heated:
+        print(f"merge: {heated[0]} between {' and '.join(heated[1])} carries sw_et")
     return 0
 
 

@@ -18,12 +18,12 @@ END    = dict(ad=3.4, pd=20.68, as_=1.9, ps=10.38)
 INNER  = dict(ad=1.9, pd=10.38, as_=1.9, ps=10.38)
 
 
-def run(folder, text, name="cell.spice"):
+def run(folder, text, name="cell.spice", options=()):
     source = folder / name
     if text is not None:
         source.write_text(text)
     out = folder / "merged.spice"
-    result = subprocess.run([sys.executable, str(MERGE), str(source), "--out", str(out)],
+    result = subprocess.run([sys.executable, str(MERGE), str(source), "--out", str(out), *options],
                             capture_output=True, text=True, timeout=60)
     return result, out
 
@@ -114,6 +114,58 @@ def test_other_lines_pass_unchanged_under_a_banner(tmp_path):
     for line in text.splitlines():
         if "sg13_" not in line:
             assert line in lines
+
+
+# ------------------------------------------------------------------------------
+# Junction carried above
+# ------------------------------------------------------------------------------
+PMOS = "X{n} {d} gate_p {s} VDD sg13_hv_pmos ad={ad}p pd={pd}u as={as_}p ps={ps}u w=10u l=0.5u pre_layout=0\n"
+DROP = ("--drop-junction", "sg13_hv_pmos:PROT")
+
+
+def test_junction_on_the_pnp_net_is_zeroed_on_either_side(tmp_path):
+    text = HEAD + PMOS.format(n=0, d="PROT", s="VDD", **END) + PMOS.format(n=1, d="VDD", s="PROT", **INNER) \
+        + FINGER.format(n=2, d="PROT", s="VSS", l=0.6, **INNER) + TAIL
+    result, out = run(tmp_path, text, options=DROP)
+    assert result.returncode == 0, result.stderr
+    pmos, nmos = devices(out)
+    assert pmos[0][0] == "PROT" and pmos[0][2] == "VDD"
+    assert pmos[1]["ad"] == 0 and pmos[1]["pd"] == 0
+    assert pmos[1]["m"] * pmos[1]["as"] == pytest.approx(1.9 + 1.9)
+    assert nmos[1]["ad"] == pytest.approx(1.9)
+
+
+def test_junction_drop_with_no_device_on_the_net_fails(tmp_path):
+    result, out = run(tmp_path, HEAD + FINGER.format(n=0, d="VDD", s="VSS", l=0.6, **INNER) + TAIL, options=DROP)
+    assert result.returncode != 0
+    assert "no sg13_hv_pmos on net PROT" in result.stderr
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Self-heating resistor
+# ------------------------------------------------------------------------------
+HEAT = ("--heat", "XRs:PAD:PROT")
+RS   = "X{n} PAD PROT VSS rppd l=5.5u w=600u b=0 ps=0.18u\n"
+
+
+@pytest.mark.parametrize("pad, prot", [("PAD", "PROT"), ("PROT__label2xt7", "PAD__label1xt0")])
+def test_heated_resistor_is_renamed_and_switched(tmp_path, pad, prot):
+    line = RS.format(n=7).replace("PAD PROT", f"{pad} {prot}")
+    result, out = run(tmp_path, HEAD + line + TAIL, options=HEAT)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert ".subckt cell VDD VSS sw_et=0" in lines
+    assert f"XRs {pad} {prot} VSS rppd l=5.5u w=600u b=0 ps=0.18u sw_et={{sw_et}}" in lines
+
+
+@pytest.mark.parametrize("body", ["", RS.format(n=7) + RS.format(n=8)])
+def test_heated_resistor_must_be_one(tmp_path, body):
+    result, out = run(tmp_path, HEAD + FINGER.format(n=0, d="VDD", s="VSS", l=0.6, **INNER) + body + TAIL,
+                      options=HEAT)
+    assert result.returncode != 0
+    assert "self-heating needs exactly one" in result.stderr
+    assert not out.exists()
 
 
 # ------------------------------------------------------------------------------
