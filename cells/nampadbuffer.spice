@@ -23,10 +23,12 @@ Xpadn INN prot_n vdd_pad vss_pad esd_pad sw_et={rs_et}
 XQsubp vss_pad vdd_pad prot_p pnpMPA a=1140p p=6228u ac=7800p pc=810u $ GCPMOS 6 mm
 XQsubn vss_pad vdd_pad prot_n pnpMPA a=1140p p=6228u ac=7800p pc=810u $ GCPMOS 6 mm
 
-* pad wire load estimate
-XCwire_inp   INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
+* route estimates outside the pad cells
+* The pad cell's own wiring comes with its extraction. These routes, bond pad
+* to cell and PROT to the buffer, lie outside it and stay.
+XCwire_inp   INP    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF: bond pad to the pad cell
 XCwire_inn   INN    vss_pad cap_cmim w=14.1u l=14.1u $ 300 fF
-XCwire_protp prot_p vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
+XCwire_protp prot_p vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF: PROT to the buffer
 XCwire_protn prot_n vss_pad cap_cmim w=11.5u l=11.5u $ 200 fF
 
 * rail clamp
