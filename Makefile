@@ -47,7 +47,7 @@ MODEL_PAD  = 1,2
 MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
 MODEL_G4   = 0,1
 
-.PHONY: setup typ hbm thd input crossings rc model gds extracted layout plots test signoff clean
+.PHONY: setup typ hbm thd input timing crossings rc model gds extracted layout plots test signoff clean
 
 # A target whose recipe fails is removed, so that a GDS which fails
 # layout/rules.py is drawn and checked again by the next make.
@@ -108,6 +108,25 @@ thd: $(DRAWN)
 # pad capacitance and leakage at the sign-off corners, for the datasheet
 input: $(DRAWN)
 	$(SIM) $(CONFIG) input -j $(JOBS) --out $(BUILD)/input
+
+# one 2 kV zap at tt on the drawn blocks extracted and on their schematics,
+# alternated TIMING_RUNS times on one core each
+TIMING_RUNS ?= 3
+
+timing: $(DRAWN)
+	@mkdir -p $(BUILD)/timing; rm -f $(BUILD)/timing/times; \
+	for run in $$(seq $(TIMING_RUNS)); do \
+	  for netlist in extracted schematic; do \
+	    start=$$(date +%s.%N); \
+	    $(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at to_pad=0 --at temp=27 \
+	      $$([ $$netlist = schematic ] && echo --schematic) -j 1 --out $(BUILD)/timing/$$netlist \
+	      > $(BUILD)/timing/$$netlist.log 2>&1 || { echo "timing: $$netlist run failed"; exit 1; }; \
+	    echo "$$netlist $$start $$(date +%s.%N)" >> $(BUILD)/timing/times; \
+	  done; \
+	done; \
+	awk '{ took = $$3 - $$2; sum[$$1] += took; printf "timing: one 2 kV zap, %s, %.2f s\n", $$1, took } \
+	  END { printf "timing: extracted against schematic, %.2f times\n", sum["extracted"] / sum["schematic"] }' \
+	  $(BUILD)/timing/times
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside sign-off
