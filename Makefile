@@ -47,7 +47,7 @@ MODEL_PAD  = 1,2
 MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
 MODEL_G4   = 0,1
 
-.PHONY: setup typ hbm thd input crossings rc model gds extracted layout plots test signoff clean
+.PHONY: setup typ hbm thd input edge crossings rc model gds extracted layout plots test signoff clean
 
 # A target whose recipe fails is removed, so that a GDS which fails
 # layout/rules.py is drawn and checked again by the next make.
@@ -91,6 +91,11 @@ thd: $(DRAWN)
 # pad capacitance and leakage at the sign-off corners, for the datasheet
 input: $(DRAWN)
 	$(SIM) $(CONFIG) input -j $(JOBS) --out $(BUILD)/input
+
+# pad device turn-on on 1 ns input edges at the sign-off corners, for the
+# datasheet
+edge: $(DRAWN)
+	$(SIM) $(CONFIG) edge -j $(JOBS) --out $(BUILD)/edge
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside sign-off
