@@ -47,7 +47,7 @@ MODEL_PAD  = 1,2
 MODEL_FREQ = 1e3,2e3,5e3,1e4,2e4,5e4,1e5,2e5,5e5,1e6
 MODEL_G4   = 0,1
 
-.PHONY: setup typ hbm thd input timing crossings rc model gds extracted layout plots test signoff clean
+.PHONY: setup typ hbm thd input edge timing crossings rc model gds extracted layout plots test signoff clean
 
 # A target whose recipe fails is removed, so that a GDS which fails
 # layout/rules.py is drawn and checked again by the next make.
@@ -109,6 +109,11 @@ thd: $(DRAWN)
 input: $(DRAWN)
 	$(SIM) $(CONFIG) input -j $(JOBS) --out $(BUILD)/input
 
+# pad device turn-on on 1 ns input edges at the sign-off corners, for the
+# datasheet
+edge: $(DRAWN)
+	$(SIM) $(CONFIG) edge -j $(JOBS) --out $(BUILD)/edge
+
 # one 2 kV zap at tt on the drawn blocks extracted and on their schematics,
 # alternated TIMING_RUNS times on one core each
 TIMING_RUNS ?= 3
@@ -137,7 +142,7 @@ crossings: $(DRAWN)
 	@status=0; \
 	$(SIM) $(CROSSINGS) hbm --corner $(HBM_CROSSED) -j $(JOBS) \
 	  --out $(BUILD)/crossings/hbm || status=1; \
-	$(SIM) $(CROSSINGS) leak ramp step unpowered -j $(JOBS) \
+	$(SIM) $(CROSSINGS) leak ramp step unpowered edge -j $(JOBS) \
 	  --out $(BUILD)/crossings/clamp || status=1; \
 	$(SIM) $(CROSSINGS) func thd_g1 thd_g4 noise_g4 stab startup --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/crossings/buffer || status=1; \
