@@ -149,7 +149,7 @@ crossings: $(DRAWN)
 	$(PYTHON) -m nampad.tables --out doc/crossings.rst --title "nampadbuffer crossing runs" \
 	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d), rail clamp extracted, other blocks schematic" \
 	  "1. Pad protection=$(BUILD)/crossings/hbm" \
-	  "2. Rail clamp and unpowered pads=$(BUILD)/crossings/clamp" \
+	  "2. Rail clamp, unpowered pads and fast edges=$(BUILD)/crossings/clamp" \
 	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
 	exit $$status
 
