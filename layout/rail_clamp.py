@@ -4,23 +4,21 @@
 # klayout -zz -r layout/rail_clamp.py, from the project root, with KLAYOUT_PATH
 # set to the kit's klayout folder so that the SG13_dev PCells load.
 
-import json
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (CONT, M1, M2, M2_TEXT, M3, M5, NWELL, POLY, POLYRES, TGO, TM1, VIA1, VIA2, box, cuts,
+                     gate_bar, label, mos, pcell, picture, read_cell, start, via)
+from drawing import microns as size_of
 
 GDS   = "build/layout/rail_clamp.gds"
 IMAGE = "doc/img/rail_clamp_layout.png"
 CELL  = "cells/rail_clamp.spice"
-LYP   = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-RULES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 
 # Magic takes one label of a net as its port, so a supply is labelled on its
 # bus alone and never on a driver track.
 SUPPLIES = ("VDD", "VSS")
-
-with open(RULES) as handle:
-    RULE = json.load(handle)["techParams"]
 
 # ------------------------------------------------------------------------------
 # Circuit of cells/rail_clamp.spice
@@ -33,30 +31,8 @@ with open(RULES) as handle:
 PLACEMENT = ["Mp1", "Mn1", "Marm", "Mp2h", "Mp2", "Mn2", "Mn2h", "Mp3", "Mn3"]
 
 
-def read_cell(path):
-    """{device: (model, nodes, parameters)} of the one subcircuit in path."""
-    devices, inside = {}, False
-    with open(path) as handle:
-        for line in handle:
-            text = line.split("$")[0].strip()
-            if text.lower().startswith(".subckt"):
-                inside = True
-            elif text.lower().startswith(".ends"):
-                inside = False
-            elif inside and text[:1] in ("X", "x"):
-                words = text.split()
-                plain = [word for word in words if "=" not in word]
-                parameters = dict(word.split("=", 1) for word in words if "=" in word)
-                devices[words[0][1:]] = (plain[-1], plain[1:-1], parameters)
-    if not devices:
-        raise ValueError(f"{path}: no devices")
-    return devices
-
-
 def microns(text):
-    if not text.endswith("u"):
-        raise ValueError(f"{CELL}: size {text} is not in um")
-    return float(text[:-1])
+    return size_of(text, CELL)
 
 
 def mos_sizes(name):
@@ -112,90 +88,9 @@ SLOT  = 1.0
 BUS   = 2 * STRIP + SLOT
 
 # ------------------------------------------------------------------------------
-# Layers and helpers
+# Top cell
 # ------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("rail_clamp")
-
-POLY, CONT, NWELL, TGO = (layout.layer(n, 0) for n in (5, 6, 31, 44))
-M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (layout.layer(n, 0) for n in (8, 19, 10, 29, 30, 49, 50, 66, 67))
-TM1, POLYRES = layout.layer(126, 0), layout.layer(128, 0)
-M2_PIN, M2_TEXT = layout.layer(10, 2), layout.layer(10, 25)
-CONTACT = RULE["Cnt_a"]
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(layer, x1, y1, x2, y2, margin=0.06):
-    """Square vias filling a rectangle, centred, at least margin inside it.
-    They keep the space of a large array (V1.b1, Vn.b1) at any count."""
-    rule = "V1" if layer == VIA1 else "Vn"
-    size, space = RULE[f"{rule}_a"], RULE[f"{rule}_b1"]
-    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
-    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
-    columns = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
-    rows = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
-    left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = round(left + i * (size + space), 3), round(bottom + j * (size + space), 3)
-            box(layer, x, y, x + size, y + size)
-
-
-def via(x1, y1, x2, y2, stack):
-    """Metal plates and cuts from stack[0] up to stack[-1] over one rectangle."""
-    metals = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
-    holes = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
-    for level in range(stack[0], stack[-1] + 1):
-        box(metals[level], x1, y1, x2, y2)
-        if level < stack[-1]:
-            cuts(holes[level], x1, y1, x2, y2)
-
-
-def pcell(name, x, y, params):
-    """One kit PCell placed at (x, y); returns its merged boxes on a layer."""
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}: KLAYOUT_PATH must be the kit's klayout folder")
-    trans = pya.DCplxTrans(1.0, 0, False, x, y)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def shapes(layer):
-        region = pya.Region(cell.begin_shapes_rec(layer)).merged()
-        return sorted((polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()),
-                      key=lambda found: (found.left, found.bottom))
-    return shapes
-
-
-def label(text, x, y):
-    top.shapes(M2_TEXT).insert(pya.DText(text, x, y))
-    box(M2_PIN, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def mos(kind, x, y, w, l, ng):
-    """A PCell of ng fingers with its active from y up, its Metal1 strips
-    widened to take vias; returns the strips and the gates, left to right."""
-    shapes = pcell("nmosHV" if kind == "nmos" else "pmosHV", x, y, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-    strips, gates = shapes(M1), shapes(POLY)
-    for strip in strips:
-        box(M1, strip.center().x - 0.18, strip.bottom, strip.center().x + 0.18, strip.top)
-    return strips, gates
-
-
-def gate_bar(gates, edge, facing, landing):
-    """Poly bar joining the gates just beyond one active edge, contacted at
-    every gate under a Metal1 bar, reaching landing um left of the first gate."""
-    left, right = gates[0].left - landing, gates[-1].right
-    box(POLY, left, edge + facing * 0.10, right, edge + facing * 0.90)
-    y = edge + facing * 0.50
-    for x in [gate.center().x for gate in gates] + ([left + 0.45] if landing else []):
-        box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-    box(M1, left, edge + facing * 0.28, right, edge + facing * 0.72)
-    return left, y
+top = start("rail_clamp")
 
 
 # ------------------------------------------------------------------------------
@@ -421,30 +316,12 @@ box(M2, vdd_end.left, vdd_y - 0.3, right, vdd_y + 0.3)
 
 for path in (GDS, IMAGE):
     os.makedirs(os.path.dirname(path), exist_ok=True)
-layout.write(GDS)
+top.layout().write(GDS)
 print(f"rail_clamp: {GDS}, {right + BUS + GAP + BUS:.1f} x {height - bottom:.1f} um")
 
 # ------------------------------------------------------------------------------
 # Picture
 # ------------------------------------------------------------------------------
-# The caption goes into a copy of the layout, never into the GDS.
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (10, 25), (30, 0), (31, 0), (36, 0), (126, 0), (128, 0)}
-for text, x, y, size in [("rail_clamp, drawn by layout/rail_clamp.py", -GAP - BUS, bottom - 8.0, 4.0),
-                         ("VSS", -GAP - BUS + 8.0, bottom + 4.0, 6.0), ("VDD", right + 8.0, bottom + 4.0, 6.0)]:
-    top.shapes(M2_TEXT).insert(pya.DText(text, pya.DTrans(x, y), size, 0))
-view_gds = os.path.join(os.path.dirname(GDS), "rail_clamp_view.gds")
-layout.write(view_gds)
-
-view = pya.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-font", "0")
-view.set_config("apply-text-trans", "true")
-view.load_layout(view_gds, True)
-view.load_layer_props(LYP)
-for layer in view.each_layer():
-    layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-view.max_hier()
-view.zoom_fit()
-view.save_image(IMAGE, 640, 900)
-print(f"rail_clamp: {IMAGE}, {os.path.getsize(IMAGE) // 1024} kB")
+picture(GDS, IMAGE, [("rail_clamp, drawn by layout/rail_clamp.py", -GAP - BUS, bottom - 8.0, 4.0),
+                     ("VSS", -GAP - BUS + 8.0, bottom + 4.0, 6.0), ("VDD", right + 8.0, bottom + 4.0, 6.0)], SHOWN)
