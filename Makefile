@@ -21,15 +21,19 @@ RC        = rc/rc.toml
 MODEL     = model/model.toml
 EXTRACT   = layout/extract.toml
 SIM       = signoff sim
-DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rail_clamp.py
+PAD       = signoff/esd_pad.toml
+DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-# The configurations and layout/rail_clamp.py name these paths, so they stay in
+# The configurations and the layout scripts name these paths, so they stay in
 # build/ whatever BUILD is.
-GDS    = build/layout/rail_clamp.gds
-MAGIC  = build/magic/rail_clamp.spice
-MERGED = build/extracted/rail_clamp_merged.spice
-DRAWN  = $(GDS) $(MERGED)
-SETUP  = $(BUILD)/.setup
+GDS        = build/layout/rail_clamp.gds
+MAGIC      = build/magic/rail_clamp.spice
+MERGED     = build/extracted/rail_clamp_merged.spice
+PAD_GDS    = build/layout/esd_pad.gds
+PAD_MAGIC  = build/magic/esd_pad.spice
+PAD_MERGED = build/extracted/esd_pad_merged.spice
+DRAWN      = $(GDS) $(MERGED) $(PAD_GDS) $(PAD_MERGED)
+SETUP      = $(BUILD)/.setup
 
 # hbm rows set their own temperatures, so these two corners stand for the
 # device and passive crossings of the zap
@@ -150,14 +154,14 @@ model: $(DRAWN)
 	exit $$status
 
 # ------------------------------------------------------------------------------
-# Drawn rail clamp
+# Drawn rail clamp and pad cell
 # ------------------------------------------------------------------------------
-gds: $(GDS)
+gds: $(GDS) $(PAD_GDS)
 
-extracted: $(MERGED)
+extracted: $(MERGED) $(PAD_MERGED)
 
-$(GDS): layout/rail_clamp.py cells/rail_clamp.spice $(SETUP)
-	$(DRAW)
+$(GDS): layout/rail_clamp.py layout/drawing.py cells/rail_clamp.spice $(SETUP)
+	$(DRAW) layout/rail_clamp.py
 	$(PYTHON) layout/rules.py $@
 
 # signoff extract copies a cell's own netlist where the configuration names
@@ -168,8 +172,20 @@ $(MAGIC): $(GDS) $(EXTRACT)
 $(MERGED): $(MAGIC) layout/merge.py
 	$(PYTHON) layout/merge.py $< --out $@
 
+# The pad cell's devices stand in closed guard rings, which the ring rule checks.
+$(PAD_GDS): layout/esd_pad.py layout/drawing.py layout/rules.py cells/esd_pad.spice $(SETUP)
+	$(DRAW) layout/esd_pad.py
+	$(PYTHON) layout/rules.py $@ --rings
+
+$(PAD_MAGIC): $(PAD_GDS) $(EXTRACT)
+	signoff extract $(EXTRACT) esd_pad -j 1 --to $(@D)
+
+$(PAD_MERGED): $(PAD_MAGIC) layout/merge.py
+	$(PYTHON) layout/merge.py $< --out $@
+
 layout: $(DRAWN)
 	signoff run $(CLAMP)
+	signoff run $(PAD)
 	$(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at to_pad=0 -j $(JOBS) \
 	  --out $(BUILD)/layout/hbm
 	$(SIM) $(CONFIG) leak -j $(JOBS) --out $(BUILD)/layout/leak
@@ -192,6 +208,7 @@ test: $(SETUP)
 
 signoff: $(DRAWN)
 	signoff run $(CLAMP)
+	signoff run $(PAD)
 	signoff run $(CONFIG)
 
 clean:

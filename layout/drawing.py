@@ -60,9 +60,13 @@ POLY, CONT, NWELL, TGO = (layout.layer(n, 0) for n in (5, 6, 31, 44))
 M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (layout.layer(n, 0) for n in (8, 19, 10, 29, 30, 49, 50, 66, 67))
 TM1, POLYRES = layout.layer(126, 0), layout.layer(128, 0)
 M2_PIN, M2_TEXT = layout.layer(10, 2), layout.layer(10, 25)
+TV1 = layout.layer(125, 0)
+ACTIV, PSD = layout.layer(1, 0), layout.layer(14, 0)
+M3_PIN, M3_TEXT = layout.layer(30, 2), layout.layer(30, 25)
+TM1_PIN, TM1_TEXT = layout.layer(126, 2), layout.layer(126, 25)
 
-METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
-HOLES  = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5, 6: TM1}
+HOLES  = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4, 5: TV1}
 
 top = None
 
@@ -84,8 +88,11 @@ def box(layer, x1, y1, x2, y2):
 def cuts(layer, x1, y1, x2, y2, margin=0.06):
     """Square vias filling a rectangle, centred, at least margin inside it.
     They keep the space of a large array (V1.b1, Vn.b1) at any count."""
-    rule = "V1" if layer == VIA1 else "Vn"
-    size, space = RULE[f"{rule}_a"], RULE[f"{rule}_b1"]
+    if layer == TV1:
+        size, space = RULE["TV1_a"], RULE["TV1_b"]
+    else:
+        rule = "V1" if layer == VIA1 else "Vn"
+        size, space = RULE[f"{rule}_a"], RULE[f"{rule}_b1"]
     x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
     y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
     columns = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
@@ -99,11 +106,15 @@ def cuts(layer, x1, y1, x2, y2, margin=0.06):
 
 
 def via(x1, y1, x2, y2, stack):
-    """Metal plates and cuts from stack[0] up to stack[-1] over one rectangle."""
+    """Metal plates and cuts from stack[0] up to stack[-1] over one rectangle,
+    level 6 being TopMetal1. TopVia1 keeps TopMetal1's enclosure (TV1.d)."""
     for level in range(stack[0], stack[-1] + 1):
         box(METALS[level], x1, y1, x2, y2)
         if level < stack[-1]:
-            cuts(HOLES[level], x1, y1, x2, y2)
+            if level == 5:
+                cuts(TV1, x1, y1, x2, y2, RULE["TV1_d"])
+            else:
+                cuts(HOLES[level], x1, y1, x2, y2)
 
 
 def pcell(name, x, y, params, flip=False, rotation=0):

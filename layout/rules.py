@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rules.py    own LU.b, wide-metal spacing and supply port check
+# rules.py    own LU.b, wide-metal, supply port and guard ring check
 # ------------------------------------------------------------------------------
 import argparse
 import math
@@ -13,8 +13,10 @@ import klayout.db as db
 # Layers (sg13g2.lyp)
 # ------------------------------------------------------------------------------
 # N+ active is Activ outside pSD and nSD.block, as the kit's deck derives it.
-# A substrate tie is contacted Activ under pSD, outside NWell and PWell.block.
+# A substrate tie is contacted Activ under pSD, outside NWell and PWell.block,
+# and a well tie contacted N+ active inside NWell.
 ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
@@ -200,6 +202,41 @@ def spacing(layout, cell, rule):
 
 
 # ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+def rings(layout, cell):
+    """MOS actives in no closed ring of contacted tie of their own kind; violations."""
+    dbu = layout.dbu
+    get = lambda layer: region(layout, cell, layer)
+    activ, nwell, contacts = get(ACTIV), get(NWELL), get(CONT)
+    nplus = activ - get(PSD) - get(NSD_BLOCK)
+    ties = {
+        "nmos": ((activ & get(PSD)) - nwell - get(PWELL_BLOCK)).interacting(contacts),
+        "pmos": (nplus & nwell).interacting(contacts),
+    }
+    devices = activ.overlapping(get(GATPOLY))
+    kinds = {"nmos": devices.not_overlapping(nwell), "pmos": devices.overlapping(nwell)}
+    if devices.is_empty():
+        print("ring    no MOS active")
+        return []
+
+    # A ring encloses what lies in one of its holes, so an opened ring
+    # encloses nothing.
+    missed = []
+    for kind, found in kinds.items():
+        holes = db.Region()
+        for ring in ties[kind].each():
+            for index in range(ring.holes()):
+                holes.insert(db.Polygon(list(ring.each_point_hole(index))))
+        outside = found.not_inside(holes)
+        missed += [f"{where(polygon.bbox(), dbu)}, {kind} active {polygon.bbox().width() * dbu:.2f} x "
+                   f"{polygon.bbox().height() * dbu:.2f} um" for polygon in outside.each()]
+    status = "met" if not missed else "missed"
+    print(f"ring    MOS actives outside a closed ring of their own tie: {len(missed)} of {devices.count()}, {status}")
+    return missed
+
+
+# ------------------------------------------------------------------------------
 # Supply ports
 # ------------------------------------------------------------------------------
 def bus_widths(path=STACK):
@@ -292,10 +329,13 @@ def ports(layout, cell, supplies, widths):
 # Exit 0 when every rule holds, 1 on a violation, 2 when the GDS or the kit's
 # stack can't be read.
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="rules.py", description="Own LU.b, wide-metal spacing and port check.")
+    parser = argparse.ArgumentParser(prog="rules.py",
+                                     description="Own LU.b, wide-metal spacing, port and guard ring check.")
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="cell to check, where the GDS has more than one top cell")
     parser.add_argument("--supply", action="append", help=f"supply net name (default {' '.join(SUPPLIES)})")
+    parser.add_argument("--rings", action="store_true", help="also check that each MOS active lies in a closed "
+                        "ring of its own tie")
     try:
         options = parser.parse_args(arguments)
     except SystemExit:
@@ -312,6 +352,10 @@ def main(arguments):
     checks = [("LU.b", lambda: latch_up(layout, cell))] + \
              [(rule[0], lambda rule=rule: spacing(layout, cell, rule)) for rule in SPACING] + \
              [("port rule", lambda: ports(layout, cell, supplies, widths))]
+    # The rail clamp ties its rows with tie rows, not rings, so the ring rule
+    # runs only when asked.
+    if options.rings:
+        checks.append(("ring rule", lambda: rings(layout, cell)))
     for name, check in checks:
         places = check()
         for place in places[:SHOWN]:

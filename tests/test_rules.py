@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_rules.py    tests of the own LU.b and wide-metal check
+# test_rules.py    tests of the own LU.b, wide-metal, port and ring check
 # ------------------------------------------------------------------------------
 import os
 import re
@@ -12,7 +12,7 @@ import pytest
 
 RULES = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 
-ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 
@@ -293,6 +293,93 @@ def test_kit_stack_missing(tmp_path):
     run = subprocess.run([sys.executable, str(RULES), str(path)], capture_output=True, text=True, timeout=120,
                          env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
     assert run.returncode == 2, run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+def ring(kind="p", gap=False, contacts=True, size=20.0, width=1.0):
+    """Tie diffusion round the square (0, 0) to (size, size), contacted on
+    every side, p+ or n+, with a gap in its right side if asked."""
+    sides = [(0.0, 0.0, size, width), (0.0, size - width, size, size), (0.0, width, width, size - width)]
+    if gap:
+        middle = size / 2
+        sides += [(size - width, width, size, middle - 1.0), (size - width, middle + 1.0, size, size - width)]
+    else:
+        sides.append((size - width, width, size, size - width))
+    boxes = [(ACTIV, *side) for side in sides]
+    if kind == "p":
+        boxes += [(PSD, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2) for x1, y1, x2, y2 in sides]
+    if contacts:
+        for x1, y1, x2, y2 in sides:
+            x, y = (x1 + x2) / 2, (y1 + y2) / 2
+            boxes.append((CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+    return boxes
+
+
+def transistor(kind="n", x=5.0, y=5.0):
+    boxes = [(ACTIV, x, y, x + 10.0, y + 3.0), (POLY, x + 4.5, y - 0.5, x + 5.5, y + 3.5)]
+    if kind == "p":
+        boxes.append((PSD, x - 0.3, y - 0.3, x + 10.3, y + 3.3))
+    return boxes
+
+
+WELL = [(NWELL, -1.0, -1.0, 21.0, 21.0)]
+
+
+def test_nmos_in_closed_ring(tmp_path):
+    result, output = check(write(tmp_path, ring() + transistor()), "--rings")
+    assert result == 0, output
+    assert re.search(r"^ring\s.*: 0 of 1, met", output, re.M), output
+
+
+def test_nmos_in_opened_ring(tmp_path):
+    result, output = check(write(tmp_path, ring(gap=True) + transistor()), "--rings")
+    assert result == 1, output
+    assert "ring rule violation at (10.00, 6.50), nmos active 10.00 x 3.00 um" in output
+
+
+def test_opened_ring_passes_unless_asked(tmp_path):
+    result, output = check(write(tmp_path, ring(gap=True) + transistor()))
+    assert result == 0, output
+    assert not re.search(r"^ring\s", output, re.M), output
+
+
+def test_pmos_in_closed_well_ring(tmp_path):
+    result, output = check(write(tmp_path, ring("n") + transistor("p") + WELL), "--rings")
+    assert result == 0, output
+
+
+def test_pmos_in_opened_well_ring(tmp_path):
+    result, output = check(write(tmp_path, ring("n", gap=True) + transistor("p") + WELL), "--rings")
+    assert result == 1, output
+    assert "ring rule violation at (10.00, 6.50), pmos active" in output
+
+
+@pytest.mark.parametrize("case", ["pmos in a substrate ring", "nmos in a well ring"])
+def test_ring_of_the_other_kind(tmp_path, case):
+    if case == "pmos in a substrate ring":
+        boxes = ring("p") + transistor("p") + [(NWELL, 3.0, 3.0, 17.0, 10.0)]
+    else:
+        well = [(NWELL, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5) for _, x1, y1, x2, y2 in ring("n")[:4]]
+        boxes = ring("n") + transistor("n") + well + tie(8.0, 12.0)
+    result, output = check(write(tmp_path, boxes), "--rings")
+    assert result == 1, output
+    assert output.count("ring rule violation") == 1
+
+
+def test_ring_without_contacts(tmp_path):
+    result, output = check(write(tmp_path, ring(contacts=False) + transistor() + tie(8.0, 12.0)), "--rings")
+    assert result == 1, output
+    assert "ring rule violation" in output
+
+
+def test_each_device_judged(tmp_path):
+    boxes = ring() + transistor() + transistor(x=30.0) + tie(26.0, 5.0)
+    result, output = check(write(tmp_path, boxes), "--rings")
+    assert result == 1, output
+    assert re.search(r"^ring\s.*: 1 of 2, missed", output, re.M), output
+    assert "ring rule violation at (35.00, 6.50), nmos active" in output
 
 
 # ------------------------------------------------------------------------------
