@@ -221,8 +221,12 @@ $(PAD_GDS): layout/esd_pad.py layout/drawing.py layout/rules.py cells/esd_pad.sp
 $(PAD_MAGIC): $(PAD_GDS) $(EXTRACT)
 	signoff extract $(EXTRACT) esd_pad -j 1 --to $(@D)
 
+# The top level's substrate PNP carries the GCPMOS drain junction, and Rs keeps
+# its self-heating under the schematic's name, which the HBM bench reads.
+PAD_MERGE = --drop-junction sg13_hv_pmos:PROT --heat XRs:PAD:PROT
+
 $(PAD_MERGED): $(PAD_MAGIC) layout/merge.py
-	$(PYTHON) layout/merge.py $< --out $@
+	$(PYTHON) layout/merge.py $< --out $@ $(PAD_MERGE)
 
 layout: $(DRAWN)
 	signoff run $(CLAMP)

@@ -34,7 +34,7 @@ RG4     G4   VSS  10k
 COUTP   OUTP VSS  5p
 COUTN   OUTN VSS  5p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .save v(VDD) v(VSS) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
 + v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.detect) v(xdut.xclamp.drive1)
 + v(xdut.xclamp.drive2) v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)

@@ -132,6 +132,39 @@ class Finger:
         return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {text}"
 
 
+# A resistor drawn as parallel segments, same model, length and heads between
+# the same nets, becomes one of their summed width.
+class Segment:
+    def __init__(self, tokens, where, text):
+        self.text = text
+        heads = [token for token in tokens if "=" not in token]
+        pairs = tokens[len(heads):]
+        if len(heads) != 5 or any("=" not in pair for pair in pairs):
+            raise Unmerged(f"{where}: a resistor instance needs three nets, a model and name=value sizes")
+        self.name, self.first, self.second, self.body, self.model = heads
+        self.pairs = [pair.partition("=")[::2] for pair in pairs]
+        sizes = {key.lower(): text for key, text in self.pairs}
+        self.width = number(sizes.get("w", ""))
+        if self.width is None or self.width <= 0:
+            raise Unmerged(f"{where}: {self.name} has no positive w")
+        self.count = 1
+
+    def key(self):
+        fixed = tuple(sorted((key.lower(), text) for key, text in self.pairs if key.lower() != "w"))
+        return (self.model.lower(), self.body, frozenset((self.first, self.second)), fixed)
+
+    def add(self, other):
+        self.width += other.width
+        self.count += 1
+
+    def line(self):
+        if self.count == 1:
+            return self.text
+        sizes = " ".join(f"{key}={spelled('w', self.width) if key.lower() == 'w' else text}"
+                         for key, text in self.pairs)
+        return f"{self.name} {self.first} {self.second} {self.body} {self.model} {sizes}"
+
+
 # ------------------------------------------------------------------------------
 # Level-above devices
 # ------------------------------------------------------------------------------
@@ -164,8 +197,10 @@ def drop_junction(fingers, model, net):
 
 
 def heat(lines, name, ends, parameter):
-    """The one resistor between ends renamed to name, with its self-heating
-    switched by the subcircuit parameter of the same name as the kit's."""
+    """The resistor between ends renamed to name, with its self-heating
+    switched by the subcircuit parameter of the same name as the kit's.
+    Segments that a resistance extraction keeps apart are name, name_2 and
+    so on."""
     first, second = ends
     between = []
     for index, line in enumerate(lines):
@@ -176,13 +211,14 @@ def heat(lines, name, ends, parameter):
         if len(heads) == 5 and heads[4].lower() in RESISTORS and \
                 ((on(heads[1], first) and on(heads[2], second)) or (on(heads[1], second) and on(heads[2], first))):
             between.append(index)
-    if len(between) != 1:
-        raise Unmerged(f"{len(between)} resistors between {' and '.join(ends)}, self-heating needs exactly one")
-    index = between[0]
-    tokens = lines[index].split()
-    if any(token.lower().startswith(f"{parameter}=") for token in tokens):
-        raise Unmerged(f"{tokens[0]} already sets {parameter}")
-    lines[index] = " ".join([name] + tokens[1:] + [f"{parameter}={{{parameter}}}"])
+    if not between:
+        raise Unmerged(f"no resistor between {' and '.join(ends)} to carry self-heating")
+    for count, index in enumerate(between, 1):
+        tokens = lines[index].split()
+        if any(token.lower().startswith(f"{parameter}=") for token in tokens):
+            raise Unmerged(f"{tokens[0]} already sets {parameter}")
+        lines[index] = " ".join([name if count == 1 else f"{name}_{count}"] + tokens[1:]
+                                + [f"{parameter}={{{parameter}}}"])
     subckts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     if len(subckts) != 1:
         raise Unmerged(f"{len(subckts)} subcircuits, self-heating needs exactly one")
@@ -245,30 +281,34 @@ def merge(text, models=MOS_MODELS, drops=(), heated=None):
             raise Unmerged(f"{where}: cannot read '{head}'")
         counts["in"] += 1
         heads = [token.lower() for token in tokens if "=" not in token]
-        if word[0].upper() != "X" or not models.intersection(heads[1:]):
+        mos = models.intersection(heads[1:])
+        if word[0].upper() != "X" or not (mos or RESISTORS.intersection(heads[1:])):
             counts["out"] += 1
             out.extend(line for _, line in group)
             continue
 
         if not scopes:
-            raise Unmerged(f"{where}: MOS instance outside a .subckt")
+            raise Unmerged(f"{where}: device instance outside a .subckt")
         scope = scopes[-1]
-        finger = Finger(tokens, where, models)
-        counts["mos_in"] += 1
-        key = finger.key()
+        if mos:
+            device = Finger(tokens, where, models)
+        else:
+            device = Segment(tokens, where, "\n".join(line for _, line in group))
+        counts["mos_in"] += bool(mos)
+        key = device.key()
         if key in scope:
-            scope[key].add(finger)
+            scope[key].add(device)
             continue
-        scope[key] = finger
+        scope[key] = device
         counts["out"] += 1
-        counts["mos_out"] += 1
-        out.append(finger)
+        counts["mos_out"] += bool(mos)
+        out.append(device)
 
     if scopes:
         raise Unmerged("a .subckt has no .ends")
     if counts["in"] == 0:
         raise Unmerged("no instance found")
-    fingers = [item for item in out if not isinstance(item, str)]
+    fingers = [item for item in out if isinstance(item, Finger)]
     for model, net in drops:
         counts["dropped"] = counts.get("dropped", 0) + drop_junction(fingers, model, net)
     lines = [item if isinstance(item, str) else item.line() for item in out]

@@ -159,12 +159,26 @@ def test_heated_resistor_is_renamed_and_switched(tmp_path, pad, prot):
     assert f"XRs {pad} {prot} VSS rppd l=5.5u w=600u b=0 ps=0.18u sw_et={{sw_et}}" in lines
 
 
-@pytest.mark.parametrize("body", ["", RS.format(n=7) + RS.format(n=8)])
-def test_heated_resistor_must_be_one(tmp_path, body):
-    result, out = run(tmp_path, HEAD + FINGER.format(n=0, d="VDD", s="VSS", l=0.6, **INNER) + body + TAIL,
-                      options=HEAT)
+def test_parallel_segments_become_one_heated_resistor(tmp_path):
+    segments = RS.format(n=7).replace("600u", "75u") + RS.format(n=8).replace("600u", "75u")
+    result, out = run(tmp_path, HEAD + segments + TAIL, options=HEAT)
+    assert result.returncode == 0, result.stderr
+    assert "XRs PAD PROT VSS rppd l=5.5u w=150u b=0 ps=0.18u sw_et={sw_et}" in out.read_text().splitlines()
+
+
+def test_segments_on_split_nodes_are_each_heated(tmp_path):
+    segments = RS.format(n=7).replace("PAD PROT", "PAD__label1xt0 PROT__label2xt0") \
+        + RS.format(n=8).replace("PAD PROT", "PAD__label1xt1 PROT__label2xt1")
+    result, out = run(tmp_path, HEAD + segments + TAIL, options=HEAT)
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in out.read_text().splitlines() if "sw_et={sw_et}" in line]
+    assert names == ["XRs", "XRs_2"]
+
+
+def test_heating_with_no_resistor_fails(tmp_path):
+    result, out = run(tmp_path, HEAD + FINGER.format(n=0, d="VDD", s="VSS", l=0.6, **INNER) + TAIL, options=HEAT)
     assert result.returncode != 0
-    assert "self-heating needs exactly one" in result.stderr
+    assert "no resistor between PAD and PROT" in result.stderr
     assert not out.exists()
 
 
