@@ -18,6 +18,7 @@ CONFIG    = signoff/nampadbuffer.toml
 CLAMP     = signoff/rail_clamp.toml
 CROSSINGS = crossings/crossings.toml
 RC        = rc/rc.toml
+RC_EXTRACT = rc/extract.toml
 MODEL     = model/model.toml
 EXTRACT   = layout/extract.toml
 SIM       = signoff sim
@@ -162,12 +163,18 @@ crossings: $(DRAWN)
 # ------------------------------------------------------------------------------
 # The port resistances and the worst zaps both run even when one fails, and
 # the target fails afterwards. Each zap takes about a minute.
-rc: $(GDS)
+rc: $(GDS) $(PAD_GDS)
 	@status=0; \
-	signoff extract $(RC) rail_clamp --out $(BUILD)/rc/extract --to $(BUILD)/rc/extracted || exit 1; \
+	signoff extract $(RC_EXTRACT) rail_clamp esd_pad --out $(BUILD)/rc/extract --to $(BUILD)/rc/extracted || exit 1; \
+	$(PYTHON) layout/merge.py $(BUILD)/rc/extracted/esd_pad.spice --out build/rc/esd_pad_merged.spice \
+	  $(PAD_MERGE) || exit 1; \
 	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/rail_clamp.spice --gate gate || status=1; \
+	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_n || status=1; \
+	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_p || status=1; \
 	$(SIM) $(RC) hbm --corner $(RC_CORNERS) --at kv=$(RC_KV) --at pad=$(RC_PAD) --at to_vdd=$(RC_RETURN) \
 	  --at to_pad=0 --at temp=85 -j $(JOBS) --out $(BUILD)/rc/hbm || status=1; \
+	$(SIM) $(RC) hbm --corner $(RC_CORNERS) --at kv=$(RC_KV) --at pad=$(RC_PAD) --at to_vdd=0 \
+	  --at to_pad=1 --at temp=85 -j $(JOBS) --out $(BUILD)/rc/hbm_pad || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
