@@ -34,7 +34,7 @@ module nampad_buffer(prot_p, prot_n, outp, outn, g4, vdd, vss);
     parameter real nominal_supply               = 3.3       from (0:inf);  // V
     parameter real common_mode_transconductance = 10e-3     from (0:inf);  // S
     parameter real supply_current               = 0.9828e-3 from [0:inf);  // A
-    parameter real supply_half                  = 1.45      from (0:inf);  // V, half current
+    parameter real supply_half                  = 1.45      from (0:inf);  // V, centre of the turn-on
     parameter real supply_width                 = 0.35      from (0:inf);  // V
     parameter real select_width                 = 0.05      from (0:inf);  // V
 
@@ -90,7 +90,12 @@ module nampad_buffer(prot_p, prot_n, outp, outn, g4, vdd, vss);
         // Supply
         // ------------------------------------------------------------------------------
         // The bias turns on between about 0.8 and 2 V, so a floating VDD
-        // keeps its charge in the tail of a zap.
-        I(vdd, vss) <+ supply_current * 0.5 * (1.0 + tanh((V(vdd, vss) - supply_half) / supply_width));
+        // keeps its charge in the tail of a zap. The turn-on is offset to pass
+        // through zero at zero supply, because a floating VDD would otherwise
+        // start a zap a few hundred millivolts below VSS.
+        I(vdd, vss) <+ supply_current
+                       * (tanh((V(vdd, vss) - supply_half) / supply_width)
+                          + tanh(supply_half / supply_width))
+                       / (1.0 + tanh(supply_half / supply_width));
     end
 endmodule

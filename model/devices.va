@@ -5,26 +5,30 @@
 // The functions are module scoped, so every module includes this file.
 
 // Symmetric MOS current in the EKV form, with voltages taken from the bulk. The
-// forward and reverse charges go to the overdrive in strong inversion and to an
-// exponential of slope n in weak inversion, so one expression serves every
-// region and either channel direction:
-//   qf = 2 n ut ln(1 + exp((vg - vt - vs) / 2 n ut)),  qr likewise with vd
-//   ids = beta / 2 (qf^2 - qr^2) (1 + lambda |vds|)
+// gate sets the pinch-off voltage vp = (vg - vt) / n. The forward and reverse
+// charges go to n (vp - vs) in strong inversion and to an exponential of slope
+// n in weak inversion, so one expression serves every region and either
+// channel direction:
+//   qf = 2 n ut ln(1 + exp((vp - vs) / 2 ut)),  qr likewise with vd
+//   ids = beta / 2 n (qf^2 - qr^2) (1 + lambda |vds|)
 //         / (1 + theta (qf + qr) / 2 + |qf - qr| / vsat)
 // theta is the mobility loss with gate field, vsat the velocity saturation.
+// The slope n also weighs the source and drain against the gate. A source
+// below the bulk then lowers the threshold by (n - 1) |vs|, as in a pad whose
+// drain swings past its own rail and becomes the source of a reversed channel.
 analog function real ekv;
   input vg, vd, vs, beta, vt, n, theta, vsat, lambda, ut;
   real  vg, vd, vs, beta, vt, n, theta, vsat, lambda, ut;
-  real  width, xf, xr, qf, qr, vds, dq;
+  real  vp, xf, xr, qf, qr, vds, dq;
   begin
-    width = 2.0 * n * ut;
-    xf = (vg - vt - vs) / width;
-    xr = (vg - vt - vd) / width;
-    qf = (xf > 40.0) ? width * xf : width * ln(1.0 + exp(xf));
-    qr = (xr > 40.0) ? width * xr : width * ln(1.0 + exp(xr));
+    vp = (vg - vt) / n;
+    xf = (vp - vs) / (2.0 * ut);
+    xr = (vp - vd) / (2.0 * ut);
+    qf = (xf > 40.0) ? 2.0 * n * ut * xf : 2.0 * n * ut * ln(1.0 + exp(xf));
+    qr = (xr > 40.0) ? 2.0 * n * ut * xr : 2.0 * n * ut * ln(1.0 + exp(xr));
     vds = sqrt((vd - vs) * (vd - vs) + 1.0e-4);
     dq = sqrt((qf - qr) * (qf - qr) + 1.0e-4);
-    ekv = 0.5 * beta * (qf * qf - qr * qr) * (1.0 + lambda * vds)
+    ekv = 0.5 * beta / n * (qf * qf - qr * qr) * (1.0 + lambda * vds)
           / (1.0 + 0.5 * theta * (qf + qr) + dq / vsat);
   end
 endfunction

@@ -41,12 +41,12 @@ def softplus(x, width):
 
 
 def ekv(vg, vd, vs, beta, vt, slope, theta, vsat, lam, ut):
-    width = 2.0 * slope * ut
-    qf = softplus(np.asarray(vg, dtype=float) - vt - vs, width)
-    qr = softplus(np.asarray(vg, dtype=float) - vt - vd, width)
+    pinch = (np.asarray(vg, dtype=float) - vt) / slope
+    qf = slope * softplus(pinch - vs, 2.0 * ut)
+    qr = slope * softplus(pinch - np.asarray(vd, dtype=float), 2.0 * ut)
     vds = np.sqrt((np.asarray(vd) - vs) ** 2 + 1e-4)
     dq = np.sqrt((qf - qr) ** 2 + 1e-4)
-    return (0.5 * beta * (qf * qf - qr * qr) * (1.0 + lam * vds)
+    return (0.5 * beta / slope * (qf * qf - qr * qr) * (1.0 + lam * vds)
             / (1.0 + 0.5 * theta * (qf + qr) + dq / vsat))
 
 
@@ -113,8 +113,10 @@ def fit_drive(supply, delay, capacitance, width=0.15):
 
 
 def turn_on(supply, half, width):
-    """Share of the full supply current, (1 + tanh((VDD - half) / width)) / 2."""
-    return 0.5 * (1.0 + np.tanh((np.asarray(supply, dtype=float) - half) / width))
+    """Share of the full supply current, zero at zero supply,
+    (tanh((VDD - half) / width) + tanh(half / width)) / (1 + tanh(half / width))."""
+    offset = math.tanh(half / width)
+    return (np.tanh((np.asarray(supply, dtype=float) - half) / width) + offset) / (1.0 + offset)
 
 
 def fit_turn_on(supply, current):

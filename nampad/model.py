@@ -6,7 +6,7 @@ blocks at one corner, then zaps the model and the transistors alike.
 
 Run by signoff as the command of bench model. Figures named fit_ are fitted
 parameters, model_ figures come from the model, transistor_ figures from the
-transistor netlist, and vddvss_error_pct compares the two.
+transistor netlist, and vddvss_error_pct and vprot_error_pct compare the two.
 """
 import argparse
 import math
@@ -31,6 +31,7 @@ PROT_WEAK    = (0.2, 3.5, 0.3)
 GATE_WEAK_N  = (0.0, 1.0, 0.1)
 GATE_WEAK_P  = (4.0, 5.0, 0.1)
 CLAMP_VDD    = (-2.0, 5.0, 0.1)
+CLAMP_DOWN   = (-4.0, 0.0, 0.1)
 CLAMP_GATE   = (0.0, 5.0, 0.5)
 DELAY_LEVELS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
 SUPPLY_SWEEP = (0.0, 3.6, 0.1)
@@ -71,9 +72,14 @@ def nested(data, name, inner, outer):
 
 # The summing node follows PROT, so the buffer's input resistor carries no
 # current and PROT carries the pad's alone.
+# The pads' bus taps are forced as well, because the model's top level holds
+# the bus estimate itself. Fitted through the bus, each pad branch took its
+# 0.5 Ohm once more.
 TOP_FIXTURE = """
 Vdd   VDD 0 {supply}
 Vss   VSS 0 0
+Vdd_tap xdut.vdd_pad 0 {supply}
+Vss_tap xdut.vss_pad 0 0
 Vinn  INN 0 0
 RG4   G4  VSS 10k
 Cout_p OUTP VSS 5p
@@ -102,7 +108,7 @@ PAD_RUNS = {
     # P+ drain and substrate PNP, both channels off
     "pad_up": (0.0, "Vprot xdut.prot_p 0 0\nVgn xdut.xpadp.gate_n 0 0\n"
                "Egp xdut.xpadp.gate_p 0 xdut.prot_p 0 1",
-               ("Vprot", PROT_UP), None, ("i(vprot)", "i(vss)", "i(egp)")),
+               ("Vprot", PROT_UP), None, ("i(vprot)", "i(vss_tap)", "i(egp)")),
     # N+ drain, both channels off
     "pad_down": (0.0, "Vprot xdut.prot_p 0 0\nEgn xdut.xpadp.gate_n 0 xdut.prot_p 0 1\n"
                  "Vgp xdut.xpadp.gate_p 0 0",
@@ -249,6 +255,19 @@ run
 {save("i(vdd)").format(name="clamp_iv")}
 .endc
 """,
+    # drain junction, the gate following VDD so that the channel stays off
+    "clamp_down": f"""
+Vdd  VDD 0 0
+Egate xclamp.gate 0 VDD 0 1
+Xclamp VDD 0 rail_clamp
+.options method=gear reltol=1e-4 gmin=1e-12
+.dc Vdd {' '.join(map(str, CLAMP_DOWN))}
+.control
+set num_threads=1
+run
+{save("i(vdd)").format(name="clamp_down")}
+.endc
+""",
     # driver delay against the supply, one clamp per level
     "clamp_delay": "\n".join(
         f"Vsup{k} supply{k} 0 pwl(0 0 0.2n {level} 1 {level})\n"
@@ -349,7 +368,7 @@ def fit_pad(data, ut):
     card.update(is_p=junctions[0]["is"], emission_p=junctions[0]["emission"],
                 rjunction_p=junctions[0]["resistance"], is_p2=junctions[1]["is"],
                 emission_p2=junctions[1]["emission"], rjunction_p2=junctions[1]["resistance"])
-    share = fit.fit_share(forward, run["i(vss)"])
+    share = fit.fit_share(forward, run["i(vss_tap)"])
     card.update(share_sub=share["share"], knee_sub=share["knee"])
     # the gate of the pull-up follows PROT, so its clamp conducts above VDD
     clamp_current = -run["i(egp)"] - prot / card["rgate_p"]
@@ -399,11 +418,12 @@ def fit_clamp(data, ut):
                       floor=1e-4)
     card.update(mos_card(mos, "c"))
 
-    # drain junction, with the reverse channel of a grounded gate taken off
-    keep = (supply <= -0.5) & (gate == 0.0)
-    channel = fit.ekv(0.0, supply[keep], 0.0, mos["beta"], mos["vt"], mos["slope"],
-                      mos["theta"], mos["vsat"], mos["lambda"], ut)
-    junction = fit.fit_junction(-supply[keep], channel - current[keep], ut)
+    # drain junction
+    # A grounded gate turns the channel on in reverse once VDD falls below
+    # VSS, and the channel then carries nearly all of the current, so the
+    # junction is taken from a run whose gate follows VDD.
+    supply, _ = nested(data, "clamp_down", CLAMP_DOWN, (0.0, 0.0, 1.0))
+    junction = fit.fit_junction(-supply, data["clamp_down"]["i(vdd)"], ut)
     card.update(is_c=junction["is"], emission_c=junction["emission"],
                 rjunction_c=junction["resistance"])
 
@@ -617,8 +637,15 @@ def main(argv=None):
         model_zap, transistor_zap = zap_pair(corner, osdi, cards_file, 2.0)
         model_peak, transistor_peak = rail_peak(model_zap), rail_peak(transistor_zap)
         error = fit.error_pct(model_peak, transistor_peak)
-        # The negative zap is printed beside it and judges nothing.
+        prot_error = fit.error_pct(prot_peak(model_zap), prot_peak(transistor_zap))
+
+        # The negative zap is printed beside it and judges nothing. There XMn
+        # conducts in reverse with its drain 2 to 2.7 V below the bulk, where
+        # the model's linear body effect makes it too strong and PROT reads
+        # about 10 % low.
         model_negative, transistor_negative = zap_pair(corner, osdi, cards_file, -2.0)
+        prot_negative_error = fit.error_pct(prot_peak(model_negative),
+                                            prot_peak(transistor_negative))
     except (decks.SimulationError, fit.FitError, fit_buffer.FitError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -647,6 +674,9 @@ def main(argv=None):
         "model_vprot_minus_2kv_v":        prot_peak(model_negative),
         "model_vddvss_signed_error_pct":  error,
         "vddvss_error_pct":               abs(error),
+        "model_vprot_signed_error_pct":   prot_error,
+        "vprot_error_pct":                abs(prot_error),
+        "vprot_minus_2kv_error_pct":      abs(prot_negative_error),
     }
     figures.update(buffer_figures)
     for name, value in figures.items():
