@@ -31,12 +31,15 @@ def microns(text):
 
 
 def transistor(name):
-    """kind, w um, l um and ng of one MOS of the cell."""
+    """kind, total w um, l um and fingers of one MOS of the cell, m copies of
+    ng fingers each."""
     model, _, parameters = CIRCUIT[name]
     kind = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}.get(model)
     if kind is None:
         raise ValueError(f"{CELL}: X{name} is a {model}, not a thick-oxide MOS")
-    return kind, microns(parameters["w"]), microns(parameters["l"]), int(parameters.get("ng", "1"))
+    copies = int(parameters.get("m", "1"))
+    return (kind, microns(parameters["w"]) * copies, microns(parameters["l"]),
+            int(parameters.get("ng", "1")) * copies)
 
 
 def resistor(name):
