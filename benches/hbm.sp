@@ -34,15 +34,16 @@ RG4     G4   VSS  10k
 COUTP   OUTP VSS  5p
 COUTN   OUTN VSS  5p
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4
 .save v(VDD) v(VSS) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
 + v(xdut.sum_p) v(xdut.sum_n) v(xdut.xclamp.detect) v(xdut.xclamp.drive1)
 + v(xdut.xclamp.drive2) v(xdut.xclamp.gate) v(xdut.xpadp.gate_n) v(xdut.xpadp.gate_p)
 + v(xdut.xpadn.gate_n) v(xdut.xpadn.gate_p) v(xdut.xpadp.xrs.dt) v(xdut.xpadn.xrs.dt)
 + v(xdut.xota.tail) v(xdut.xota.fold_n) v(xdut.xota.fold_p) v(coil) v(INP) v(INN)
 * The first time step follows the 0.1 ns print step. With 1 ns the substrate
-* PNP stalled at 10 ps (ff devices, slow HBT section, -40 C).
-.tran 0.1n 4u 0 2n
+* PNP stalled at 10 ps (ff devices, slow HBT section, -40 C). uic starts the
+* tester's capacitor charged and the unpowered chip at 0 V.
+.tran 0.1n 4u 0 2n uic
 
 .control
 run

@@ -1,11 +1,15 @@
 * ------------------------------------------------------------------------------
 * hbm_tester.inc    HBM tester of the zap decks
 * ------------------------------------------------------------------------------
-* A step into the uncharged 100 pF equals the charged capacitor of the model,
-* and a floating pin is left at 1 TOhm.
+* The 100 pF starts charged, so a deck that includes this tester runs its
+* transient with uic; without it the capacitor starts empty and nothing is
+* zapped. A floating pin is left at 1 TOhm.
+*
+* The earlier 1 ns step into an empty capacitor stopped ngspice on a time step
+* too small in about one zap in sixty with the pads extracted, at 1.5 to 2 ns,
+* as the substrate PNPs came on.
 
-Vzap    charge 0    pwl(0 0 1n {kv*1000})
-Czap    charge store 100p
+Czap    store 0     100p ic={kv*1000}
 Lzap    store  coil  7.5u
 Rzap_p  coil   INP  {pad == 1 ? 1.5k : 1e12}
 Rzap_n  coil   INN  {pad == 2 ? 1.5k : 1e12}

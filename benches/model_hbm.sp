@@ -32,7 +32,7 @@ COUTN   OUTN VSS  5p
 .save v(VDD) v(VSS) v(xdut.vdd_pad) v(xdut.vss_pad) v(xdut.prot_p) v(xdut.prot_n)
 + v(n.xdut.nbuffer#sum_p) v(n.xdut.nbuffer#sum_n) v(n.xdut.nclamp#gate)
 + v(coil) v(INP) v(INN)
-.tran 0.1n 4u 0 2n
+.tran 0.1n 4u 0 2n uic
 
 .control
 run

@@ -524,7 +524,7 @@ COUTP OUTP VSS 5p
 COUTN OUTN VSS 5p
 .options method=gear reltol=1e-4
 .save {" ".join(ZAP_SAVE)}
-.tran 0.1n 4u 0 2n
+.tran 0.1n 4u 0 2n uic
 .control
 set num_threads=1
 run
@@ -537,6 +537,9 @@ def rail_peak(run):
     """Peak VDD-VSS of a zap, at the clamp and at the pads' bus taps."""
     if run["time"][-1] < 3.999e-6:
         raise decks.SimulationError("zap transient stopped early")
+    # The tester's capacitor holds its charge only under uic.
+    if np.max(np.abs(run["v(xdut.prot_p)"])) < 1.0:
+        raise decks.SimulationError("zap never reached PROT")
     clamp = np.max(np.abs(run["v(VDD)"] - run["v(VSS)"]))
     taps = np.max(np.abs(run["v(xdut.vdd_pad)"] - run["v(xdut.vss_pad)"]))
     return float(max(clamp, taps))
