@@ -119,8 +119,16 @@ def test_rail_peak_takes_the_larger_span():
     time = np.linspace(0, 4e-6, 5)
     run = {"time": time, "v(VDD)": np.array([0, 1.9, 1.0, 0.5, 0.2]),
            "v(VSS)": np.zeros(5), "v(xdut.vdd_pad)": np.array([0, 2.1, 1.0, 0.5, 0.2]),
-           "v(xdut.vss_pad)": np.array([0, 0.05, 0, 0, 0])}
+           "v(xdut.vss_pad)": np.array([0, 0.05, 0, 0, 0]), "v(xdut.prot_p)": np.array([0, 3.5, 2.0, 1.0, 0.5])}
     assert model.rail_peak(run) == pytest.approx(2.05)
+
+
+def test_rail_peak_rejects_a_zap_that_never_came():
+    time = np.linspace(0, 4e-6, 5)
+    run = {"time": time, "v(VDD)": np.zeros(5), "v(VSS)": np.zeros(5), "v(xdut.vdd_pad)": np.zeros(5),
+           "v(xdut.vss_pad)": np.zeros(5), "v(xdut.prot_p)": np.full(5, 1e-3)}
+    with pytest.raises(decks.SimulationError):
+        model.rail_peak(run)
 
 
 def test_rail_peak_rejects_a_short_run():
