@@ -23,7 +23,10 @@ MODEL     = model/model.toml
 EXTRACT   = layout/extract.toml
 SIM       = signoff sim
 PAD       = signoff/esd_pad.toml
-DRAW      = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+# The kit's PCell library preprocesses its modules under fixed names in the
+# temporary folder, so each drawing takes a folder of its own.
+DRAW      = TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # The configurations and the layout scripts name these paths, so they stay in
 # build/ whatever BUILD is.
@@ -41,9 +44,11 @@ SETUP      = $(BUILD)/.setup
 HBM_CROSSED = ss_bcs_3v00_85c,ff_wcs_3v60_85c
 
 # worst zaps on the resistance and capacitance extraction
+# Both pads are the one drawn cell with equal top-level estimates, so INP
+# stands for INN.
 RC_CORNERS = ss_3v00_m40c,ff_3v60_85c,ss_bcs_3v00_85c
 RC_KV      = 2,-2
-RC_PAD     = 1,2
+RC_PAD     = 1
 RC_RETURN  = 0,1
 
 # sweeps of the behavioural model
@@ -149,10 +154,10 @@ crossings: $(DRAWN)
 	  --out $(BUILD)/crossings/hbm || status=1; \
 	$(SIM) $(CROSSINGS) leak ramp step unpowered edge -j $(JOBS) \
 	  --out $(BUILD)/crossings/clamp || status=1; \
-	$(SIM) $(CROSSINGS) func thd_g1 thd_g4 noise_g4 stab startup --samples 0 -j $(JOBS) \
+	$(SIM) $(CROSSINGS) func thd_g1 thd_g4 noise_g4 stab startup input --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/crossings/buffer || status=1; \
 	$(PYTHON) -m nampad.tables --out doc/crossings.rst --title "nampadbuffer crossing runs" \
-	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d), rail clamp extracted, other blocks schematic" \
+	  --intro crossings/intro.rst --run "make crossings on $$(date -u +%Y-%m-%d), rail clamp and pads extracted, other blocks schematic" \
 	  "1. Pad protection=$(BUILD)/crossings/hbm" \
 	  "2. Rail clamp, unpowered pads and fast edges=$(BUILD)/crossings/clamp" \
 	  "3. Buffer=$(BUILD)/crossings/buffer" || status=1; \
@@ -162,7 +167,7 @@ crossings: $(DRAWN)
 # Resistance and capacitance extraction, outside sign-off
 # ------------------------------------------------------------------------------
 # The port resistances and the worst zaps both run even when one fails, and
-# the target fails afterwards. Each zap takes about a minute.
+# the target fails afterwards. Each zap takes about 12 minutes on one core.
 rc: $(GDS) $(PAD_GDS)
 	@status=0; \
 	signoff extract $(RC_EXTRACT) rail_clamp esd_pad --out $(BUILD)/rc/extract --to $(BUILD)/rc/extracted || exit 1; \
@@ -250,7 +255,7 @@ plots: $(DRAWN)
 	  -j $(JOBS) --out $(BUILD)/plots/hbm
 	$(SIM) $(CONFIG) thd_g1 --corner tt_3v30_27c --samples 0 -j $(JOBS) --out $(BUILD)/plots/thd_g1
 	$(PYTHON) -m nampad.plots --hbm $(BUILD)/plots/hbm --thd $(BUILD)/plots/thd_g1 \
-	  --netlist "rail clamp extracted, other blocks schematic"
+	  --netlist "rail clamp and pads extracted, other blocks schematic"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

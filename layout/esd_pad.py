@@ -11,7 +11,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, PSD, M1, M2, M3, M3_PIN, M3_TEXT, M5, NWELL, RULE, TGO, TM1, TM1_PIN, TM1_TEXT, VIA1, box, cuts,
+from drawing import (ACTIV, PSD, M1, M2, M3, M3_PIN, M3_TEXT, M5, NWELL, RULE, TGO, TM1, TM1_PIN, TM1_TEXT, TV1, VIA1, box, cuts,
                      gate_bar, label, layout, mos, pcell, picture, read_cell, start, via)
 from drawing import microns as size_of
 from rules import bus_widths
@@ -114,13 +114,18 @@ PATCH = RULE["V1_a"] + 2 * RULE["V1_c1"]
 
 # A row strap carries its row's share of the zap, and an Rs strip the share of
 # the two segments whose heads it joins.
-PROT_STRAP   = width("Metal3", 1 / MAIN_ROWS)
 SUPPLY_STRAP = width("Metal2", 1 / MAIN_ROWS)
-PROT_SPINE   = width("TopMetal1")
 PAD_BUS      = width("TopMetal1")
 SUPPLY_BUS   = width("Metal2")
 RS_STRIP     = width("TopMetal1", 2 / (RS_COLUMNS * RS_ROWS), RULE["TM1_a"])
 
+# PROT's drop sits inside the measured GCPMOS Vds on a zap returned through
+# VDD. A Metal3 row strap gave 0.35 Ohm from the port to the joined drains, so
+# every drain stacks up to a TopMetal1 row strap instead, which also keeps the
+# strap's capacitance off the gates and sources below, and the spine is four
+# times its melt width.
+PROT_STRAP   = max(width("TopMetal1", 1 / MAIN_ROWS), 2.9)    # two TopVia1 over each drain
+PROT_SPINE   = 6 * width("TopMetal1")
 GROUPS = {"nmos": ("Mn", "Mnc"), "pmos": ("Mp", "Mpc")}
 FINGER = max(transistor(name)[1] / transistor(name)[3] for pair in GROUPS.values() for name in pair)
 PITCH  = FINGER + GATE_BAR + POLY_SPACE + TIE_MAX + ACTIVE_GAP
@@ -128,6 +133,16 @@ PITCH  = FINGER + GATE_BAR + POLY_SPACE + TIE_MAX + ACTIVE_GAP
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
+TOP_PATCH = RULE["TV1_a"] + 2 * RULE["TV1_c"]
+
+
+def drain_stack(x, low, high):
+    """Vias from a drain's Metal1 up to TopMetal1 over one drain strip."""
+    via(x - PATCH / 2, low, x + PATCH / 2, high, (1, 5))
+    box(M5, x - TOP_PATCH / 2, low, x + TOP_PATCH / 2, high)
+    cuts(TV1, x - TOP_PATCH / 2, low + RULE["TV1_d"], x + TOP_PATCH / 2, high - RULE["TV1_d"], RULE["TV1_c"])
+
+
 def group(kind):
     """One device group in a cell of its own, with the ring's outer corner at
     the origin: rows of the pull device with its gate clamp on top, tie rows
@@ -184,7 +199,6 @@ def group(kind):
     cuts(VIA1, 0.1, 0.4, tie - 0.1, height - 0.4)
 
     # sources down to their ties, drains up to their straps, gates along bars
-    straps = []
     for (name, strips, gates, y, finger_w), (_, tie_top) in zip(placed, ties):
         for strip in strips[0::2]:
             box(M1, strip.left, tie_top - 0.3, strip.right, y)
@@ -192,10 +206,12 @@ def group(kind):
         zone = (y + finger_w - 0.3 - (PROT_STRAP if pull else CLAMP_STRAP), y + finger_w - 0.3)
         for strip in strips[1::2]:
             xc = strip.center().x
-            via(xc - PATCH / 2, zone[0], xc + PATCH / 2, zone[1], (1, 3))
+            if pull:
+                drain_stack(xc, *zone)
+            else:
+                via(xc - PATCH / 2, zone[0], xc + PATCH / 2, zone[1], (1, 3))
         if pull:
-            box(M3, strips[1].center().x - PATCH / 2, zone[0], ring_right + RING_GAP / 2 + PROT_SPINE / 2, zone[1])
-            straps.append(zone)
+            box(TM1, strips[1].center().x - TOP_PATCH / 2 - RULE["TV1_d"], zone[0], ring_right + RING_GAP / 2 + PROT_SPINE / 2, zone[1])
             gate_bar(gates, y + finger_w, +1, gates[0].left - spine[0])
         else:
             # The gate clamp's gate goes to the ring on the right, its drain
@@ -214,7 +230,7 @@ def group(kind):
 
     if kind == "pmos":
         box(NWELL, -WELL_MARGIN, -WELL_MARGIN, ring_right + WELL_MARGIN, height + WELL_MARGIN)
-    return cell, {"width": ring_right, "height": height, "straps": straps, "spine": (spine[0], spine[1] + 0.1),
+    return cell, {"width": ring_right, "height": height, "spine": (spine[0], spine[1] + 0.1),
                   "tie": tie}
 
 
@@ -241,10 +257,6 @@ top.insert(pya.DCellInstArray(p_cell.cell_index(), pya.DTrans(pya.DTrans.M90, p_
 groups_top = groups_y + max(N["height"], P["height"])
 box(TGO, n_x - OXIDE_MARGIN, groups_y - OXIDE_MARGIN - WELL_MARGIN,
     p_x + WELL_MARGIN + OXIDE_MARGIN, groups_top + WELL_MARGIN + OXIDE_MARGIN)
-
-# row straps up to the PROT spine
-for low, high in N["straps"]:
-    via(spine[0], groups_y + low, spine[1], groups_y + high, (3, 6))
 
 # ------------------------------------------------------------------------------
 # Rs
