@@ -113,6 +113,16 @@ if common_error > 0.05
   echo "input: output common mode $&common_error V from VDD/2"
   quit 1
 end
+
+* substrate PNP's share
+* Its emitter junction from PROT to VDD is the GCPMOS drain junction, so the
+* pad without the substrate estimate is the figure less this capacitance.
+let substrate_pf = @q.xdut.xqsubp.qpnpmpa[cpi]*1e12
+if substrate_pf <= 0
+  echo "input: no emitter capacitance on the substrate PNP"
+  quit 1
+end
+set substrate_pf = "$&substrate_pf"
 destroy all
 
 ac lin 11 15k 25k
@@ -130,7 +140,9 @@ end
 let input_cap_pf   = susceptance/(2*pi*freq)*1e12
 let input_res_kohm = 1/conductance/1e3
 
+let input_cap_no_pnp_pf = input_cap_pf - $substrate_pf
 echo "input_cap_pf = $&input_cap_pf"
+echo "input_cap_no_pnp_pf = $&input_cap_no_pnp_pf"
 echo "input_res_kohm = $&input_res_kohm"
 echo "leak_low_na = $leak_low"
 echo "leak_mid_na = $leak_mid"
