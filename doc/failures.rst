@@ -132,6 +132,35 @@ schematic.
      - Kept. Rg raised to 8.7 and 9.3 kOhm, so that the gate constants stay
        at 105 to 135 ns. The substrate PNP estimate follows the 6 mm drain.
 
+   * - the pad read about 1.7 pF high on the schematic (18.26 against
+       16.58 pF at ss), and its junction current into VDD was doubled
+     - The top level's substrate pnpMPA took the GCPMOS drain's own area
+       and perimeter as its emitter, while the MOS model carried the same
+       p+ to n-well junction.
+     - The PNP stands for the whole junction, since it also holds the
+       collector path into the substrate. XMp's drain carries none (ad=0,
+       pd=0), and layout/merge.py zeroes the extracted drain the same way
+       (--drop-junction sg13_hv_pmos:PROT). The PNP's emitter area equals
+       the drain area that Magic extracts.
+   * - the extracted pad clamped 0.4 to 0.7 V higher (V(PROT) and VDD-VSS)
+       than its schematic
+     - The schematic wrote each pad device as one instance of ng fingers.
+       The kit's card gives sg13_hv_nmos with ng=900 about 1.6 to 1.7 times
+       the channel current of 900 single fingers at 1.3 V of gate (0.61
+       against 0.39 A at 85 C), while ng=1 at the full width agrees with the
+       copies.
+     - Every pad device is m copies of one 10 um finger, as Magic extracts
+       the drawn fingers, each copy with its share of the shared-diffusion
+       junctions.
+   * - the schematic pad reads 0.4 pF above the extracted one at the worst
+       crossing (18.85 against 18.47 pF), although the extracted one adds
+       1.7 pF of wiring
+     - The kit's hv MOS card adds a pre-layout fringe and overlap estimate
+       (pre_layout=1) that the extracted devices leave to the extraction
+       (pre_layout=0).
+     - None needed. The capacitance row judges the extracted pad, which every
+       bench simulates.
+
 2. Buffer
 =========
 
@@ -250,11 +279,37 @@ given a wrong figure without an error.
      - Overrides are appended before ``.end``, where the last definition
        wins, as under sign-off.
 
+   * - HBM zaps on the extracted pads stopped with "Timestep too small"
+       1.5 to 2 ns into the zap at a few corners
+     - The 1 ns voltage step of the tester into an empty 100 pF capacitor
+       met the substrate PNP's junctions switching on. chgtol, trap, maxord,
+       trtol, reltol, tmax, rshunt, klu, a series emitter resistor and a
+       cosine ramp each moved the failure to another zap. A deck that reran
+       with other options was no way out, because signoff fails a run whose
+       log holds an ngspice error line even when the deck recovers.
+     - The tester's capacitor starts charged to the zap voltage under uic
+       (benches/hbm_tester.inc), which ngspice finishes on every zap at
+       every sign-off and crossed corner, in the model's zaps too.
+   * - every HBM zap on the extracted pad would have failed or read 0 K of
+       Rs heating
+     - hbm.sp reads the heating from the thermal node of XRs, and Magic
+       writes the resistor as X<n> without sw_et.
+     - layout/merge.py renames the resistor between PAD and PROT to XRs with
+       sw_et (--heat XRs:PAD:PROT), and fails when it finds none. The eight
+       segments that the resistance extraction keeps apart become XRs,
+       XRs_2 and so on, each heated, and XRs is read.
+   * - make rc took 21 minutes a zap with the clamp and pads extracted with
+       wiring resistance
+     - Tens of thousands of resistors on a 1 ns step tester.
+     - The charged tester takes 12 minutes. make rc runs INP only, because
+       both pads are the one drawn cell with equal top-level estimates.
+
 4. Layout
 =========
 
 The notes below were met while drawing the rail clamp with layout/rail_clamp.py
-and signing it off with ``signoff run signoff/rail_clamp.toml``.
+and the pad cell with layout/esd_pad.py, and signing them off with
+``signoff run`` on signoff/rail_clamp.toml and signoff/esd_pad.toml.
 
 .. list-table:: Layout failures
    :header-rows: 1
@@ -309,6 +364,29 @@ and signing it off with ``signoff run signoff/rail_clamp.toml``.
        with m copies, junction areas and perimeters averaged over the group.
        The peak then agrees with the finger-by-finger run to 1.5 mV, and to
        the microvolt with a 5 ps time step.
+
+   * - with wiring resistance extracted, -2 kV into INP returned through VDD
+       (ss devices with fast passives, 85 C) reached 5.45 V of Vds against
+       5.3 V
+     - The pad's drains met PROT through Metal3 row straps of 2.9 um and a
+       TopMetal1 spine of 3.85 um, 0.35 Ohm from the PROT port to the joined
+       drains. The capacitance-only extraction, which merges each net, read
+       4.61 V.
+     - Every drain stacks up to a TopMetal1 row strap, with no Metal3 strap
+       over the gates, and the spine is four times its melt width (15.4 um):
+       0.07 Ohm, and 5.07 V on the same zap. The pad's capacitance rose by
+       40 fF.
+   * - a planted layout fault of the pad cell failed to build in the
+       sign-off fault run, with "SG13_dev has no PCell nmosHV"
+     - The kit's PCell library writes each module's preprocessed copy under
+       a fixed name in the temporary folder and deletes it after loading, so
+       two drawings started together delete each other's copy.
+     - Every drawing, in the Makefile and in the fault builds, runs with a
+       temporary folder of its own (TMPDIR).
+   * - TopVia1 at the first drain of each pad row lacked its 0.42 um
+       enclosure (TV1.d)
+     - The TopMetal1 strap started at the drain's Metal5 patch.
+     - The strap starts TV1.d further out.
 
 5. Model
 ========
