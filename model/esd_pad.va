@@ -21,6 +21,7 @@ module nampad_esd_pad(pad, prot, vdd, vss);
   parameter real lambda_n   = 0.0     from [0:inf);    // 1/V
   parameter real couple_n   = 15e-12  from [0:inf);    // F, PROT to gate
   parameter real cgate_n    = 5e-12   from [0:inf);    // F, gate to VSS
+  parameter real cinv_n     = 0.0     from [0:inf);    // F, inverted channel to VSS
   parameter real rgate_n    = 7e3     from (0:inf);    // Ohm
   parameter real beta_nc    = 0.1     from [0:inf);    // A/V^2, gate clamp
 
@@ -33,6 +34,7 @@ module nampad_esd_pad(pad, prot, vdd, vss);
   parameter real lambda_p   = 0.0     from [0:inf);    // 1/V
   parameter real couple_p   = 20e-12  from [0:inf);    // F, PROT to gate
   parameter real cgate_p    = 5e-12   from [0:inf);    // F, gate to VDD
+  parameter real cinv_p     = 0.0     from [0:inf);    // F, inverted channel to VDD
   parameter real rgate_p    = 5.1e3   from (0:inf);    // Ohm
   parameter real beta_pc    = 0.03    from [0:inf);    // A/V^2, gate clamp
 
@@ -70,6 +72,9 @@ module nampad_esd_pad(pad, prot, vdd, vss);
                           beta_n, vt_n, slope_n, theta_n, vsat_n, lambda_n, ut);
     I(prot, gate_n) <+ couple_n * ddt(V(prot, gate_n));
     I(gate_n, vss) <+ cgate_n * ddt(V(gate_n, vss)) + V(gate_n, vss) / rgate_n;
+    // The inverted channel adds its charge to the gate above vt, which
+    // weakens the coupling once the pull-down conducts.
+    I(gate_n, vss) <+ ddt(cinv_n * softplus(V(gate_n, vss) - vt_n, 2.0 * slope_n * ut));
     I(gate_n, vss) <+ ekv(0.0, V(gate_n, vss), 0.0,
                           beta_nc, vt_n, slope_n, theta_n, vsat_n, 0.0, ut);
 
@@ -78,6 +83,7 @@ module nampad_esd_pad(pad, prot, vdd, vss);
                           beta_p, vt_p, slope_p, theta_p, vsat_p, lambda_p, ut);
     I(prot, gate_p) <+ couple_p * ddt(V(prot, gate_p));
     I(gate_p, vdd) <+ cgate_p * ddt(V(gate_p, vdd)) + V(gate_p, vdd) / rgate_p;
+    I(vdd, gate_p) <+ ddt(cinv_p * softplus(V(vdd, gate_p) - vt_p, 2.0 * slope_p * ut));
     I(vdd, gate_p) <+ ekv(0.0, V(vdd, gate_p), 0.0,
                           beta_pc, vt_p, slope_p, theta_p, vsat_p, 0.0, ut);
 

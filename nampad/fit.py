@@ -199,6 +199,22 @@ def fit_gate_coupling(freq, ratio, resistance, low=1e4, high=1e8):
     return {"couple": 10.0 ** found[0], "gate": 10.0 ** found[1]}
 
 
+def inversion_capacitance(added, gate, device, ut):
+    """Full inversion capacitance of a channel whose gate capacitance grew by
+    ADDED at GATE volts of drive, a fit_mos() result DEVICE.
+
+    The model's inversion charge is cinv softplus(vg - vt, 2 n ut), whose
+    capacitance is cinv times the logistic of (vg - vt) / 2 n ut.
+    """
+    if not math.isfinite(added):
+        raise FitError("gate capacitance with the channel on is not finite")
+    width = 2.0 * device["slope"] * ut
+    share = special.expit((gate - device["vt"]) / width)
+    if share < 0.5:
+        raise FitError(f"a gate at {gate:g} V leaves the channel below vt {device['vt']:.3g} V")
+    return max(added, 0.0) / share
+
+
 def fit_share(forward, collector):
     """Substrate share s0 / (1 + sqrt(I / knee)) of a forward current."""
     forward, collector = _checked(forward, collector)

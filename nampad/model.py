@@ -40,6 +40,10 @@ SUPPLY_SWEEP = (0.0, 3.6, 0.1)
 RAIL_FREQ  = 10e6
 INPUT_FREQ = 20e3
 
+# gate drive of the coupling runs with the channel on, near the coupled gate's
+# peak on a 2 kV zap
+GATE_ON = 1.0
+
 # overdriven supply of the channel sweeps
 # VDD sits above every swept PROT, so the P+ drain and its substrate PNP are
 # reverse biased and PROT carries the channel current alone.
@@ -120,6 +124,25 @@ PAD_RUNS = {
 }
 
 
+# Each gate is held at GATE_ON from its rail through 1 kH, which passes the
+# bias and leaves the coupling band untouched. PROT sits where its drain
+# junctions stay reverse biased.
+CHANNEL_ON_RUNS = {
+    "pad_on_n": (HIGH_SUPPLY, 3.5, f"Lhold xdut.xpadp.gate_n hold_n 1k\nVhold hold_n 0 {GATE_ON}",
+                 "v(xdut.xpadp.gate_n)"),
+    "pad_on_p": (5.0, 1.5, f"Lhold xdut.xpadp.gate_p hold_p 1k\nVhold hold_p 0 {5.0 - GATE_ON}",
+                 "v(xdut.xpadp.gate_p)"),
+}
+
+
+def channel_on_deck(name, supply, prot, hold, gate):
+    """Gate coupling with the channel on, PROT forced with an .ac source."""
+    return (TOP_FIXTURE.format(supply=supply) + f"Vprot xdut.prot_p 0 dc {prot} ac 1\n{hold}\n"
+            ".ac dec 20 1k 1g\n.control\nset num_threads=1\nrun\n"
+            f"let couple = {gate}\n"
+            + save("real(couple)", "imag(couple)").format(name=name) + "\n.endc\n")
+
+
 def dc_deck(name, supply, forcing, inner, outer, vectors):
     sweep = f".dc {inner[0]} {' '.join(map(str, inner[1]))}"
     if outer:
@@ -145,6 +168,11 @@ def pad_runs(corner):
         ("real(in_current)", "imag(in_current)", "real(couple_n)", "imag(couple_n)",
          "real(couple_p)", "imag(couple_p)"))
     data["pad_ac"] = decks.run(corner, "pad_ac", body, includes=top)["pad_ac"]
+
+    # gate coupling with each channel on
+    for name, (supply, prot, hold, gate) in CHANNEL_ON_RUNS.items():
+        body = channel_on_deck(name, supply, prot, hold, gate)
+        data[name] = decks.run(corner, name, body, includes=top)[name]
 
     # supply current against VDD, inputs at mid-rail
     body = f"""
@@ -396,6 +424,18 @@ def fit_pad(data, ut):
         coupling = fit.fit_gate_coupling(freq, ratio, resistance)
         card[f"couple_{side}"] = coupling["couple"]
         card[f"cgate_{side}"] = coupling["gate"]
+
+    # inverted channels
+    # The gate capacitance of a channel that is on grows by its inversion
+    # charge, which the model adds above vt in the width of weak inversion.
+    # The coupled gate of a 2 kV zap sits there through the peak.
+    for side, device in (("n", nmos), ("p", pmos)):
+        run = data[f"pad_on_{side}"]
+        ratio = run["real(couple)"] + 1j * run["imag(couple)"]
+        coupling = fit.fit_gate_coupling(run["frequency"], ratio, card[f"rgate_{side}"])
+        card[f"cinv_{side}"] = fit.inversion_capacitance(
+            coupling["couple"] + coupling["gate"] - card[f"couple_{side}"] - card[f"cgate_{side}"],
+            GATE_ON, device, ut)
     return card
 
 
@@ -656,6 +696,8 @@ def main(argv=None):
         "fit_pad_vt_p_v":                 pad["vt_p"],
         "fit_pad_couple_n_pf":            pad["couple_n"] * 1e12,
         "fit_pad_couple_p_pf":            pad["couple_p"] * 1e12,
+        "fit_pad_cinv_n_pf":              pad["cinv_n"] * 1e12,
+        "fit_pad_cinv_p_pf":              pad["cinv_p"] * 1e12,
         "fit_pad_crail_pf":               pad["crail"] * 1e12,
         "fit_clamp_vt_v":                 clamp["vt_c"],
         "fit_clamp_crail_pf":             clamp["crail"] * 1e12,

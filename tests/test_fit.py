@@ -74,6 +74,19 @@ def test_gate_coupling_known_answer():
     assert found["gate"] == pytest.approx(3e-12, rel=0.01)
 
 
+def test_inversion_capacitance_known_answer():
+    device = {"vt": 0.65, "slope": 1.3}
+    ut = 0.02585
+    share = 1.0 / (1.0 + math.exp(-(1.0 - 0.65) / (2 * 1.3 * ut)))
+    found = fit.inversion_capacitance(9e-12 * share, 1.0, device, ut)
+    assert found == pytest.approx(9e-12, rel=1e-9)
+
+
+def test_inversion_capacitance_refuses_a_gate_below_vt():
+    with pytest.raises(fit.FitError):
+        fit.inversion_capacitance(1e-12, 0.5, {"vt": 0.65, "slope": 1.3}, 0.02585)
+
+
 def test_driver_known_answer():
     supply = np.array([1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0])
     delay = math.log(2) * 13e-12 / fit.drive_conductance(supply, 0.04, 0.7, 0.25)
