@@ -480,8 +480,11 @@ model contains the blocks below.
      - the RC detector and the chain's trip point as a share of VDD; the hold
        timer (follower, capacitor and resistor) and the NOR that keeps the
        clamp on while the hold node stays within a threshold of the falling
-       rail; a driver whose conductance grows with VDD; the clamp as an EKV
-       channel with its drain junction; rail capacitance
+       rail; the first stage and the gate driver as conductances that grow
+       with VDD, with the share of a VDD edge that couples onto each, so that
+       an unpowered chain turns the clamp on only once its first stage has
+       switched; the clamp as an EKV channel with its drain junction; rail
+       capacitance
    * - nampad_buffer (model/buffer.va)
      - the input and feedback resistors and capacitors of each range, a
        transconductance OTA with output resistance and capacitance, a tanh
@@ -494,13 +497,14 @@ from transistor runs of the blocks through the corner's netlist, with the
 extracted rail clamp: DC sweeps of the pad channels at forced gate voltages in
 weak and strong inversion and of the pad junctions, an .ac run for the gate
 coupling and the input capacitance, the clamp's I-V with its gate driven, its
-gate delay after supply steps of 1 to 4 V, a powered edge for the detector
-and hold timer, a falling rail for the hold release, .ac runs for the rail
-capacitance and a DC sweep of VDD for the supply current. The buffer is fitted
-to .ac runs and DC transfers of the transistor buffer in both ranges. The
-bench then zaps the model and the transistors with the same 2 kV tester into
-INP, VSS returned and VDD floating. Its figures are named by their source
-(fit\_, model\_, transistor\_).
+first stage and gate after supply steps of 1 to 4 V and ramps from 0 V at the
+rate of a zap, a powered edge for the detector and hold timer, a falling rail
+for the hold release, .ac runs for the rail capacitance and the shares of a
+VDD edge on the unpowered chain, and a DC sweep of VDD for the supply
+current. The buffer is fitted to .ac runs and DC transfers of the transistor
+buffer in both ranges. The bench then zaps the model and the transistors
+with the same 2 kV tester into INP, VSS returned and VDD floating. Its figures
+are named by their source (fit\_, model\_, transistor\_).
 
 The table below gives the agreement at each sign-off corner from the CI run of
 2026-12-25 (row model_hbm, at most 10 %). The -2 kV figures are printed beside

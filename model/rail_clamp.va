@@ -5,7 +5,7 @@
 module nampad_rail_clamp(vdd, vss);
   inout vdd, vss;
   electrical vdd, vss;
-  electrical detect, hold, gate, junction_c;
+  electrical detect, hold, stage, gate, junction_c;
 
 `include "devices.va"
 
@@ -26,14 +26,23 @@ module nampad_rail_clamp(vdd, vss);
   parameter real hold_width = 0.05    from (0:inf);    // V
 
   // driver chain
-  // Its pull-up and pull-down conductance grows with the square of VDD above
-  // vdrive and turns linear above vsat_drive, which sets the delay of the
-  // first nanoseconds of a zap.
-  parameter real kdrive     = 0.05    from (0:inf);    // A/V^3
-  parameter real vdrive     = 0.6;                     // V
-  parameter real vsat_drive = 1.0     from (0:inf);    // V
-  parameter real drive_width = 0.15   from (0:inf);    // V, weak-inversion tail
-  parameter real cgate      = 13e-12  from (0:inf);    // F
+  // An unpowered chain wakes up on a fast VDD edge. A share of the edge
+  // couples onto drive1 and the clamp gate at once, and drive1 then charges
+  // through the weak first stage. The NOR turns the gate driver over only
+  // once drive1 passes trip_stage of VDD plus vtrip_stage, and until then
+  // its pull-down holds the gate against the coupled share.
+  parameter real cstage       = 0.13e-12 from (0:inf);  // F, drive1
+  parameter real couple_stage = 0.25     from [0:1);    // share of cstage to VDD
+  parameter real kstage       = 1e-4     from (0:inf);  // A/V^2
+  parameter real vstage       = 0.6      from [-1:2];   // V
+  parameter real trip_stage   = 0.5      from [0:1];    // share of VDD
+  parameter real vtrip_stage  = 0.35     from [-1:2];   // V
+  parameter real stage_width  = 0.03     from (0:inf);  // V
+  parameter real kdrive       = 0.015    from (0:inf);  // A/V^2
+  parameter real pull_down    = 0.1      from (0:inf);  // pull-down over pull-up strength
+  parameter real drive_width  = 0.15     from (0:inf);  // V, weak-inversion tail
+  parameter real cgate        = 13e-12   from (0:inf);  // F
+  parameter real couple_gate  = 0.22     from [0:1);    // share of cgate to VDD
 
   // clamp
   parameter real beta_c     = 2.0     from (0:inf);    // A/V^2
@@ -47,7 +56,7 @@ module nampad_rail_clamp(vdd, vss);
   parameter real rjunction_c = 1.0    from (0:inf);    // Ohm
   parameter real crail      = 5e-12   from [0:inf);    // F
 
-  real ut, supply, fired, held, on, overdrive, drive, top, drive_up;
+  real ut, supply, fired, held, stage_pull, switched, on, drive, top, drive_up;
 
   analog begin
     ut = $vt;
@@ -61,22 +70,34 @@ module nampad_rail_clamp(vdd, vss);
     // hold timer
     I(vdd, hold) <+ garm * fired * softplus(supply - varm - V(hold, vss), 0.05);
     I(hold, vss) <+ chold * ddt(V(hold, vss)) + V(hold, vss) * chold / tau_hold;
-    held = step(V(hold, vss) - supply + vhold, hold_width);
+    // Hold counts only once it turns on the NOR's NMOS, a device like the
+    // clamp's, so that an unpowered rail does not start with the clamp held on.
+    held = step(V(hold, vss) - supply + vhold, hold_width)
+           * step(V(hold, vss) - vt_c, hold_width);
 
-    // driver chain
-    on = 1.0 - (1.0 - fired) * (1.0 - held);
+    // first stage
+    I(vdd, stage) <+ couple_stage * cstage * ddt(V(vdd, stage));
+    I(stage, vss) <+ (1.0 - couple_stage) * cstage * ddt(V(stage, vss));
+    stage_pull = kstage * softplus(supply - vstage, drive_width);
+    I(vdd, stage) <+ stage_pull * fired * V(vdd, stage);
+    I(stage, vss) <+ stage_pull * (1.0 - fired) * V(stage, vss);
+    switched = step(V(stage, vss) - trip_stage * supply - vtrip_stage, stage_width);
+
+    // NOR and gate driver
+    on = 1.0 - (1.0 - switched) * (1.0 - held);
     // A gate left above a falling rail turns the pull-up on in reverse, so the
     // pull-up's drive is set by the higher of VDD and the gate.
-    overdrive = softplus(supply - vdrive, drive_width);
-    drive = kdrive * overdrive * overdrive / (1.0 + overdrive / vsat_drive);
+    drive = kdrive * softplus(supply, drive_width);
     top = 0.5 * (supply + V(gate, vss) + sqrt(pow(supply - V(gate, vss), 2) + 1e-4));
-    overdrive = softplus(top - vdrive, drive_width);
-    drive_up = kdrive * overdrive * overdrive / (1.0 + overdrive / vsat_drive);
+    drive_up = kdrive * softplus(top, drive_width);
     I(vdd, gate) <+ drive_up * on * V(vdd, gate);
-    I(gate, vss) <+ drive * (1.0 - on) * V(gate, vss) + cgate * ddt(V(gate, vss));
+    I(gate, vss) <+ pull_down * drive * (1.0 - on) * V(gate, vss);
+    I(vdd, gate) <+ couple_gate * cgate * ddt(V(vdd, gate));
+    I(gate, vss) <+ (1.0 - couple_gate) * cgate * ddt(V(gate, vss));
 
-    // The driver has no conductance at zero supply, so 1 nS keeps the gate
-    // defined there.
+    // Neither stage conducts at zero supply or below, so 1 nS keeps drive1
+    // and the gate defined there.
+    I(stage, vss) <+ 1e-9 * V(stage, vss);
     I(gate, vss) <+ 1e-9 * V(gate, vss);
 
     // clamp

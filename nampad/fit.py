@@ -88,28 +88,95 @@ def _least_squares(residual, start, lower, upper, what):
     return found.x
 
 
-def drive_conductance(supply, kdrive, vdrive, vsat, width=0.15):
-    """Driver conductance kdrive ov^2 / (1 + ov / vsat), ov = softplus(VDD - vdrive)."""
-    overdrive = softplus(np.asarray(supply, dtype=float) - vdrive, width)
-    return kdrive * overdrive ** 2 / (1.0 + overdrive / vsat)
+def supply_conductance(supply, rate, offset, width=0.15):
+    """Conductance per farad of a driver stage, rate softplus(VDD - offset)."""
+    return rate * softplus(np.asarray(supply, dtype=float) - offset, width)
 
 
-def fit_drive(supply, delay, capacitance, width=0.15):
-    """Driver parameters from the 50 % gate delay, ln 2 C / g(VDD), at each supply."""
-    supply, delay = _checked(supply, delay)
-    if supply.size < 3:
-        raise FitError("fewer than three supply levels for the driver")
-    if np.any(delay <= 0.0):
-        raise FitError("a gate delay is not positive")
+def first_stage(step, supply, couple, rate, offset, width=0.15):
+    """drive1 of the model on supplies SUPPLY (runs by samples, STEP apart),
+    with the detector fired.
+
+    C dV/dt = couple C dVDD/dt + C g(VDD) (VDD - V). Each step adds the coupled
+    share of the supply step, then relaxes towards VDD with the conductance at
+    the start of the step.
+    """
+    node = np.zeros(supply.shape[0])
+    out = np.zeros(supply.shape)
+    for k in range(1, supply.shape[1]):
+        speed = supply_conductance(supply[:, k - 1], rate, offset, width)
+        node = node + couple * (supply[:, k] - supply[:, k - 1])
+        node = supply[:, k] + (node - supply[:, k]) * np.exp(-speed * step)
+        out[:, k] = node
+    return out
+
+
+def clamp_gate(step, supply, stage, couple, trip, offset, trip_width, rate, pull_down,
+               width=0.15):
+    """Clamp gate of the model on supplies SUPPLY, driven from the first-stage
+    waveforms STAGE, with the hold timer idle.
+
+    The driver turns on with the logistic of (drive1 - trip VDD - offset) /
+    trip_width, pulls up with rate softplus(max(VDD, gate)) and down with
+    pull_down rate softplus(VDD), both per farad of gate. The model's 1 nS
+    gate leak is left out, far below either.
+    """
+    gate = np.zeros(supply.shape[0])
+    out = np.zeros(supply.shape)
+    for k in range(1, supply.shape[1]):
+        rail = supply[:, k - 1]
+        on = special.expit((stage[:, k - 1] - trip * rail - offset) / trip_width)
+        top = 0.5 * (rail + gate + np.sqrt((rail - gate) ** 2 + 1e-4))
+        up = on * supply_conductance(top, rate, 0.0, width)
+        down = (1.0 - on) * pull_down * supply_conductance(rail, rate, 0.0, width)
+        gate = gate + couple * (supply[:, k] - rail)
+        target = up * supply[:, k] / (up + down)
+        gate = target + (gate - target) * np.exp(-(up + down) * step)
+        out[:, k] = gate
+    return out
+
+
+def _waveforms(step, supply, node):
+    supply, node = _checked(supply, node)
+    if supply.ndim != 2 or supply.shape[1] < 10 or step <= 0.0:
+        raise FitError("waveforms must be runs by samples on a uniform step")
+    return supply, node, np.max(np.abs(supply), axis=1, keepdims=True)
+
+
+def fit_first_stage(step, supply, stage, couple, width=0.15):
+    """Rate and offset of first_stage() from drive1 waveforms, per volt of each
+    run's top supply."""
+    supply, stage, scale = _waveforms(step, supply, stage)
 
     def residual(x):
-        model = math.log(2) * capacitance / drive_conductance(supply, 10.0 ** x[0], x[1],
-                                                               x[2], width)
-        return np.log(model / delay)
+        model = first_stage(step, supply, couple, 10.0 ** x[0], x[1], width)
+        return ((model - stage) / scale)[:, ::4].ravel()
 
-    found = _least_squares(residual, [-2.0, 0.6, 1.0], [-6.0, -1.0, 0.01], [2.0, 2.0, 20.0],
-                           "driver")
-    return {"kdrive": 10.0 ** found[0], "vdrive": found[1], "vsat": found[2]}
+    found = _least_squares(residual, [9.0, 0.5], [6.0, -1.0], [13.0, 2.0], "first stage")
+    return {"rate": 10.0 ** found[0], "offset": found[1]}
+
+
+def fit_clamp_gate(step, supply, stage, gate, couple, width=0.15):
+    """Trip point and driver of clamp_gate() from gate waveforms, per volt of
+    each run's top supply."""
+    supply, gate, scale = _waveforms(step, supply, gate)
+    stage, _ = _checked(stage, gate)
+
+    def residual(x):
+        model = clamp_gate(step, supply, stage, couple, x[0], x[1], 10.0 ** x[2],
+                           10.0 ** x[3], x[4], width)
+        return ((model - gate) / scale)[:, ::4].ravel()
+
+    found = _least_squares(residual, [0.5, 0.4, -1.2, 9.0, 0.25],
+                           [0.0, -1.0, -3.0, 6.0, 0.01], [1.0, 2.0, 0.0, 13.0, 3.0],
+                           "clamp gate")
+    return {"trip": found[0], "offset": found[1], "trip_width": 10.0 ** found[2],
+            "rate": 10.0 ** found[3], "pull_down": found[4]}
+
+
+def rms_pct(model, reference, scale):
+    """Root mean square of MODEL - REFERENCE, in percent of SCALE."""
+    return 100.0 * float(np.sqrt(np.mean(((model - reference) / scale) ** 2)))
 
 
 def turn_on(supply, half, width):

@@ -34,7 +34,12 @@ CLAMP_VDD    = (-2.0, 5.0, 0.1)
 CLAMP_DOWN   = (-4.0, 0.0, 0.1)
 CLAMP_GATE   = (0.0, 5.0, 0.5)
 DELAY_LEVELS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
+POWER_GRID   = (0.0, 6e-9, 5e-12)
 SUPPLY_SWEEP = (0.0, 3.6, 0.1)
+
+# supply ramps from 0 V of the power-up run: top, rise time
+# A 2 kV zap takes VDD from 0.2 to 2.9 V in about 1 ns.
+POWER_RAMPS = ((1.5, 1e-9), (2.0, 1e-9), (3.0, 1e-9), (3.0, 2e-9))
 
 # single frequencies of the capacitance runs
 RAIL_FREQ  = 10e6
@@ -296,19 +301,31 @@ run
 {save("i(vdd)").format(name="clamp_down")}
 .endc
 """,
-    # driver delay against the supply, one clamp per level
+    # unpowered driver chain on supply steps, one clamp per level
     "clamp_delay": "\n".join(
         f"Vsup{k} supply{k} 0 pwl(0 0 0.2n {level} 1 {level})\n"
         f"Rsup{k} supply{k} vdd{k} 0.1\n"
         f"Xclamp{k} vdd{k} 0 rail_clamp" for k, level in enumerate(DELAY_LEVELS)) + """
 .options method=gear reltol=1e-4
-.tran 0.01n 20n 0 0.05n
+.tran 0.01n 20n 0 0.02n
 .control
 set num_threads=1
 run
-""" + save(*[f"v(vdd{k}) v(xclamp{k}.gate)" for k in range(len(DELAY_LEVELS))]).format(
-        name="clamp_delay") + "\n.endc\n",
-    # rail capacitance, unpowered
+""" + save(*[f"v(vdd{k}) v(xclamp{k}.gate) v(xclamp{k}.drive1)"
+              for k in range(len(DELAY_LEVELS))]).format(name="clamp_delay") + "\n.endc\n",
+    # the same on supply ramps at the rate of a zap
+    "clamp_power": "\n".join(
+        f"Vsup{k} supply{k} 0 pwl(0 0 {rise:g} {top} 1 {top})\n"
+        f"Rsup{k} supply{k} vdd{k} 0.1\n"
+        f"Xclamp{k} vdd{k} 0 rail_clamp" for k, (top, rise) in enumerate(POWER_RAMPS)) + """
+.options method=gear reltol=1e-4
+.tran 0.01n 10n 0 0.02n
+.control
+set num_threads=1
+run
+""" + save(*[f"v(vdd{k}) v(xclamp{k}.gate) v(xclamp{k}.drive1)"
+              for k in range(len(POWER_RAMPS))]).format(name="clamp_power") + "\n.endc\n",
+    # rail capacitance and the shares of it on the gate and drive1, unpowered
     "clamp_rail": f"""
 Vdd  VDD 0 dc 0 ac 1
 Xclamp VDD 0 rail_clamp
@@ -317,7 +334,19 @@ Xclamp VDD 0 rail_clamp
 set num_threads=1
 run
 let rail_current = -i(vdd)
-""" + save("imag(rail_current)").format(name="clamp_rail") + "\n.endc\n",
+""" + save("imag(rail_current)", "real(v(xclamp.gate))", "real(v(xclamp.drive1))").format(
+        name="clamp_rail") + "\n.endc\n",
+    # drive1 capacitance, unpowered
+    "clamp_stage": f"""
+Vdd  VDD 0 0
+Vstage xclamp.drive1 0 dc 0 ac 1
+Xclamp VDD 0 rail_clamp
+.ac lin 1 {RAIL_FREQ:g} {RAIL_FREQ:g}
+.control
+set num_threads=1
+run
+let stage_current = -i(vstage)
+""" + save("imag(stage_current)").format(name="clamp_stage") + "\n.endc\n",
     # powered edge: detector, trip point and hold timer
     "clamp_edge": supply_deck("clamp_edge", "0 0 1n {vdd}", "5n 10u 0 5n",
                               ("v(VDD)", "v(xclamp.detect)", "v(xclamp.hold)",
@@ -330,7 +359,8 @@ let rail_current = -i(vdd)
 }
 
 
-CLAMP_STOPS = {"clamp_delay": 20e-9, "clamp_edge": 10e-6, "clamp_release": 3.3e-6}
+CLAMP_STOPS = {"clamp_delay": 20e-9, "clamp_power": 10e-9, "clamp_edge": 10e-6,
+               "clamp_release": 3.3e-6}
 
 
 def clamp_runs(corner):
@@ -500,28 +530,69 @@ def fit_clamp(data, ut):
 
 # fixed clamp parameters
 # The hold capacitor as drawn, the 13 pF of the clamp gate, and the width of
-# the driver's weak-inversion tail, which the delay runs above 1 V cannot set.
+# the drivers' weak-inversion tail. Only the ratio of each driver's strength
+# to its capacitance shows in a transient, so the gate's is held and its
+# drive is fitted against it.
 CLAMP_DEFAULTS = {"chold": 2e-12, "cgate": 13e-12, "drive_width": 0.15}
 
 
-def fit_clamp_dynamics(data):
-    """Rail capacitance, and driver strength from the gate delay at each supply.
+def power_waveforms(data):
+    """Supply, gate and drive1 of the step and ramp runs on one uniform grid."""
+    start, stop, step = POWER_GRID
+    grid = np.arange(start, stop, step)
+    columns = {"supply": [], "gate": [], "stage": []}
+    for name, count in (("clamp_delay", len(DELAY_LEVELS)), ("clamp_power", len(POWER_RAMPS))):
+        run = data[name]
+        for k in range(count):
+            for key, vector in (("supply", f"v(vdd{k})"), ("gate", f"v(xclamp{k}.gate)"),
+                                ("stage", f"v(xclamp{k}.drive1)")):
+                columns[key].append(np.interp(grid, run["time"], run[vector]))
+    return step, {key: np.array(rows) for key, rows in columns.items()}
 
-    The model's gate follows VDD with the time constant cgate / drive, so its
-    50 % delay after a supply step is ln 2 cgate / drive.
+
+def fit_clamp_dynamics(data):
+    """Rail capacitance, and the driver chain waking up on an unpowered rail.
+
+    The coupled shares of a VDD edge on the gate and on drive1 come from the
+    unpowered .ac run. The first stage is fitted to drive1, then the trip
+    point and the gate driver to the gate, both on supply steps and ramps from
+    0 V, with the detector fired throughout.
     """
-    run = data["clamp_delay"]
-    time = run["time"]
-    supply, delay = [], []
-    for k, level in enumerate(DELAY_LEVELS):
-        rail, gate = run[f"v(vdd{k})"], run[f"v(xclamp{k}.gate)"]
-        supply.append(level)
-        delay.append(fit.crossing(time, gate, 0.5 * rail, falling=False, after=0.2e-9) - 0.2e-9)
-    cgate = CLAMP_DEFAULTS["cgate"]
-    drive = fit.fit_drive(supply, delay, cgate, CLAMP_DEFAULTS["drive_width"])
-    rail = capacitance(data["clamp_rail"]["imag(rail_current)"][0], RAIL_FREQ)
-    return {"crail": rail, "kdrive": drive["kdrive"], "vdrive": drive["vdrive"],
-            "vsat_drive": drive["vsat"]}
+    run = data["clamp_rail"]
+    rail = capacitance(run["imag(rail_current)"][0], RAIL_FREQ)
+    couple_gate = float(run["real(v(xclamp.gate))"][0])
+    couple_stage = float(run["real(v(xclamp.drive1))"][0])
+    cstage = capacitance(data["clamp_stage"]["imag(stage_current)"][0], RAIL_FREQ)
+    if not (0.0 < couple_gate < 1.0 and 0.0 < couple_stage < 1.0 and cstage > 0.0):
+        raise fit.FitError("coupled shares of the unpowered clamp out of range")
+
+    step, waves = power_waveforms(data)
+    width, cgate = CLAMP_DEFAULTS["drive_width"], CLAMP_DEFAULTS["cgate"]
+    stage = fit.fit_first_stage(step, waves["supply"], waves["stage"], couple_stage, width)
+    stage_model = fit.first_stage(step, waves["supply"], couple_stage, stage["rate"],
+                                  stage["offset"], width)
+    driver = fit.fit_clamp_gate(step, waves["supply"], stage_model, waves["gate"],
+                                couple_gate, width)
+    gate_model = fit.clamp_gate(step, waves["supply"], stage_model, couple_gate,
+                                driver["trip"], driver["offset"], driver["trip_width"],
+                                driver["rate"], driver["pull_down"], width)
+    scale = np.max(waves["supply"], axis=1, keepdims=True)
+
+    # The coupling capacitors of the gate and drive1 already carry part of the
+    # rail capacitance, in series with the rest of each node. With the gate
+    # held at 13 pF they can carry a little more than the clamp's whole rail
+    # capacitance, and the pads' rail fill, which matches the whole circuit,
+    # then takes the excess off.
+    coupled = (couple_gate * (1.0 - couple_gate) * cgate
+               + couple_stage * (1.0 - couple_stage) * cstage)
+    return {"crail": max(rail - coupled, 0.0),
+            "cstage": cstage, "couple_stage": couple_stage,
+            "kstage": stage["rate"] * cstage, "vstage": stage["offset"],
+            "trip_stage": driver["trip"], "vtrip_stage": driver["offset"],
+            "stage_width": driver["trip_width"], "kdrive": driver["rate"] * cgate,
+            "pull_down": driver["pull_down"], "couple_gate": couple_gate,
+            "stage_rms_pct": fit.rms_pct(stage_model, waves["stage"], scale),
+            "gate_rms_pct": fit.rms_pct(gate_model, waves["gate"], scale)}
 
 
 # ------------------------------------------------------------------------------
@@ -634,7 +705,9 @@ def characterise(corner):
     clamp_data = clamp_runs(corner)
     pad = fit_pad(pad_data, ut)
     clamp = dict(CLAMP_DEFAULTS, **fit_clamp(clamp_data, ut))
-    clamp.update(fit_clamp_dynamics(clamp_data))
+    dynamics = fit_clamp_dynamics(clamp_data)
+    clamp_fit = {key: dynamics.pop(key) for key in ("stage_rms_pct", "gate_rms_pct")}
+    clamp.update(dynamics)
     buffer_runs = fit_buffer.measure_transistor(corner)
     buffer = fit_buffer.characterise(corner, buffer_runs)
     run = pad_data["supply_dc"]
@@ -645,7 +718,7 @@ def characterise(corner):
     cards = {PAD_CARD: dict(pad, crail=0.0, cprot=0.0), CLAMP_CARD: clamp, BUFFER_CARD: buffer}
     cards[PAD_CARD]["crail"] = fill_rail(corner, osdi, cards, pad_data["rail_ac"])
     cards[PAD_CARD]["cprot"], input_cap = fill_prot(corner, osdi, cards, pad_data["pad_ac"])
-    return osdi, cards, input_cap, buffer_runs
+    return osdi, cards, input_cap, buffer_runs, clamp_fit
 
 
 def zap_pair(corner, osdi, cards_file, kv):
@@ -672,7 +745,7 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
     try:
         corner = decks.Corner()
-        osdi, cards, input_cap, buffer_runs = characterise(corner)
+        osdi, cards, input_cap, buffer_runs, clamp_fit = characterise(corner)
         cards_file = corner.folder / "model_cards.inc"
         cards_file.write_text(f"* model cards fitted at {corner.name}, written by nampad.model\n"
                               + cards_text(cards))
@@ -704,6 +777,11 @@ def main(argv=None):
         "fit_pad_crail_pf":               pad["crail"] * 1e12,
         "fit_clamp_vt_v":                 clamp["vt_c"],
         "fit_clamp_crail_pf":             clamp["crail"] * 1e12,
+        "fit_clamp_couple_gate":          clamp["couple_gate"],
+        "fit_clamp_trip_stage":           clamp["trip_stage"],
+        "fit_clamp_vtrip_stage_v":        clamp["vtrip_stage"],
+        "fit_clamp_stage_rms_pct":        clamp_fit["stage_rms_pct"],
+        "fit_clamp_gate_rms_pct":         clamp_fit["gate_rms_pct"],
         "fit_detector_tau_us":            clamp["tau_detect"] * 1e6,
         "fit_detector_trip":              clamp["trip"],
         "fit_hold_tau_us":                clamp["tau_hold"] * 1e6,

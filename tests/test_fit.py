@@ -87,12 +87,47 @@ def test_inversion_capacitance_refuses_a_gate_below_vt():
         fit.inversion_capacitance(1e-12, 0.5, {"vt": 0.65, "slope": 1.3}, 0.02585)
 
 
-def test_driver_known_answer():
-    supply = np.array([1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0])
-    delay = math.log(2) * 13e-12 / fit.drive_conductance(supply, 0.04, 0.7, 0.25)
-    found = fit.fit_drive(supply, delay, 13e-12)
-    assert found["kdrive"] == pytest.approx(0.04, rel=0.02)
-    assert found["vdrive"] == pytest.approx(0.7, abs=0.01)
+def ramps(step=5e-12, stop=4e-9):
+    """Supply ramps from 0 V to 2 and 3 V in 1 ns, runs by samples."""
+    time = np.arange(0.0, stop, step)
+    return step, np.array([np.minimum(time / 1e-9, 1.0) * top for top in (2.0, 3.0)])
+
+
+def test_first_stage_known_answer():
+    step, supply = ramps()
+    stage = fit.first_stage(step, supply, 0.25, 8e8, 0.5)
+    found = fit.fit_first_stage(step, supply, stage, 0.25)
+    assert found["rate"] == pytest.approx(8e8, rel=0.01)
+    assert found["offset"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_first_stage_couples_an_unpowered_edge():
+    step, supply = ramps()
+    stage = fit.first_stage(step, supply, 0.25, 0.0, 0.5)
+    assert stage[:, -1] == pytest.approx(0.25 * supply[:, -1], rel=1e-9)
+
+
+def test_clamp_gate_known_answer():
+    step, supply = ramps()
+    stage = fit.first_stage(step, supply, 0.25, 8e8, 0.5)
+    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.1)
+    found = fit.fit_clamp_gate(step, supply, stage, gate, 0.22)
+    assert found["trip"] == pytest.approx(0.5, abs=0.02)
+    assert found["offset"] == pytest.approx(0.35, abs=0.03)
+    assert found["rate"] == pytest.approx(1.2e9, rel=0.05)
+    assert found["pull_down"] == pytest.approx(0.1, rel=0.1)
+
+
+def test_rms_pct_of_a_constant_offset():
+    reference = np.zeros((2, 10))
+    assert fit.rms_pct(reference + 0.03, reference, 3.0) == pytest.approx(1.0)
+
+
+def test_clamp_gate_stalls_until_the_stage_trips():
+    step, supply = ramps()
+    stage = np.zeros(supply.shape)
+    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.1)
+    assert np.all(gate < 0.22 * supply + 1e-9)
 
 
 def test_crossing_interpolates():
