@@ -479,12 +479,11 @@ model contains the blocks below.
    * - nampad_rail_clamp (model/rail_clamp.va)
      - the RC detector and the chain's trip point as a share of VDD; the hold
        timer (follower, capacitor and resistor) and the NOR that keeps the
-       clamp on while the hold node stays within a threshold of the falling
-       rail; the first stage and the gate driver as conductances that grow
-       with VDD, with the share of a VDD edge that couples onto each, so that
-       an unpowered chain turns the clamp on only once its first stage has
-       switched; the clamp as an EKV channel with its drain junction; rail
-       capacitance
+       clamp on while the hold node stays above a share of VDD; the first
+       stage and the gate driver as conductances that grow with VDD, with the
+       share of a VDD edge that couples onto each, so that an unpowered chain
+       turns the clamp on only once its first stage has switched; the clamp
+       as an EKV channel with its drain junction; rail capacitance
    * - nampad_buffer (model/buffer.va)
      - the input and feedback resistors and capacitors of each range, a
        transconductance OTA with output resistance and capacitance, a tanh

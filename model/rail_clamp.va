@@ -17,12 +17,12 @@ module nampad_rail_clamp(vdd, vss);
 
   // hold timer
   // The follower charges hold to VDD less one threshold while the detector
-  // fires. The NOR keeps the clamp on while hold stays within vhold of VDD.
+  // fires. The NOR keeps the clamp on while hold stays above trip_hold of VDD.
   parameter real tau_hold   = 1.5e-6  from (0:inf);    // s
   parameter real chold      = 2e-12   from (0:inf);    // F
   parameter real garm       = 1e-3    from [0:inf);    // A/V
   parameter real varm       = 0.9;                     // V
-  parameter real vhold      = 0.7;                     // V
+  parameter real trip_hold  = 0.44    from (0:1);      // share of VDD
   parameter real hold_width = 0.05    from (0:inf);    // V
 
   // driver chain
@@ -70,10 +70,10 @@ module nampad_rail_clamp(vdd, vss);
     // hold timer
     I(vdd, hold) <+ garm * fired * softplus(supply - varm - V(hold, vss), 0.05);
     I(hold, vss) <+ chold * ddt(V(hold, vss)) + V(hold, vss) * chold / tau_hold;
-    // Hold counts only once it turns on the NOR's NMOS, a device like the
-    // clamp's, so that an unpowered rail does not start with the clamp held on.
-    held = step(V(hold, vss) - supply + vhold, hold_width)
-           * step(V(hold, vss) - vt_c, hold_width);
+    // The NOR's hold input switches at the same share of VDD on a powered edge
+    // and on a falling rail. An unpowered rail starts with hold at 0 V, so the
+    // clamp is not held on before the first stage has switched.
+    held = step(V(hold, vss) - trip_hold * supply, hold_width);
 
     // first stage
     I(vdd, stage) <+ couple_stage * cstage * ddt(V(vdd, stage));

@@ -524,7 +524,7 @@ def fit_clamp(data, ut):
     time, supply = run["time"][live], run["v(VDD)"][live]
     hold, gate = run["v(xclamp.hold)"][live], run["v(xclamp.gate)"][live]
     off = fit.crossing(time, gate, 0.5 * supply, falling=True, after=2e-9, last=True)
-    card["vhold"] = float(np.interp(off, time, supply - hold))
+    card["trip_hold"] = float(np.interp(off, time, hold) / np.interp(off, time, supply))
     return card
 
 
@@ -785,7 +785,7 @@ def main(argv=None):
         "fit_detector_tau_us":            clamp["tau_detect"] * 1e6,
         "fit_detector_trip":              clamp["trip"],
         "fit_hold_tau_us":                clamp["tau_hold"] * 1e6,
-        "fit_hold_release_v":             clamp["vhold"],
+        "fit_hold_trip":                  clamp["trip_hold"],
         "transistor_input_cap_pf":        input_cap * 1e12,
         "transistor_vddvss_peak_v":       transistor_peak,
         "model_vddvss_peak_v":            model_peak,
