@@ -34,11 +34,12 @@ module nampad_rail_clamp(vdd, vss);
   parameter real cstage       = 0.13e-12 from (0:inf);  // F, drive1
   parameter real couple_stage = 0.25     from [0:1);    // share of cstage to VDD
   parameter real kstage       = 1e-4     from (0:inf);  // A/V^2
-  parameter real vstage       = 0.6      from [-1:2];   // V
+  parameter real vstage       = 0.6      from [-1:2];   // V, first-stage threshold
   parameter real trip_stage   = 0.5      from [0:1];    // share of VDD
   parameter real vtrip_stage  = 0.35     from [-1:2];   // V
   parameter real stage_width  = 0.03     from (0:inf);  // V
-  parameter real kdrive       = 0.015    from (0:inf);  // A/V^2
+  parameter real kdrive       = 0.025    from (0:inf);  // A/V^2
+  parameter real vdrive       = 0.7      from [-1:2];   // V, driver threshold
   parameter real pull_down    = 0.1      from (0:inf);  // pull-down over pull-up strength
   parameter real drive_width  = 0.15     from (0:inf);  // V, weak-inversion tail
   parameter real cgate        = 13e-12   from (0:inf);  // F
@@ -87,9 +88,9 @@ module nampad_rail_clamp(vdd, vss);
     on = 1.0 - (1.0 - switched) * (1.0 - held);
     // A gate left above a falling rail turns the pull-up on in reverse, so the
     // pull-up's drive is set by the higher of VDD and the gate.
-    drive = kdrive * softplus(supply, drive_width);
+    drive = kdrive * softplus(supply - vdrive, drive_width);
     top = 0.5 * (supply + V(gate, vss) + sqrt(pow(supply - V(gate, vss), 2) + 1e-4));
-    drive_up = kdrive * softplus(top, drive_width);
+    drive_up = kdrive * softplus(top - vdrive, drive_width);
     I(vdd, gate) <+ drive_up * on * V(vdd, gate);
     I(gate, vss) <+ pull_down * drive * (1.0 - on) * V(gate, vss);
     I(vdd, gate) <+ couple_gate * cgate * ddt(V(vdd, gate));

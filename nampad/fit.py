@@ -111,15 +111,15 @@ def first_stage(step, supply, couple, rate, offset, width=0.15):
     return out
 
 
-def clamp_gate(step, supply, stage, couple, trip, offset, trip_width, rate, pull_down,
-               width=0.15):
+def clamp_gate(step, supply, stage, couple, trip, offset, trip_width, rate, threshold,
+               pull_down, width=0.15):
     """Clamp gate of the model on supplies SUPPLY, driven from the first-stage
     waveforms STAGE, with the hold timer idle.
 
     The driver turns on with the logistic of (drive1 - trip VDD - offset) /
-    trip_width, pulls up with rate softplus(max(VDD, gate)) and down with
-    pull_down rate softplus(VDD), both per farad of gate. The model's 1 nS
-    gate leak is left out, far below either.
+    trip_width, pulls up with rate softplus(max(VDD, gate) - threshold) and
+    down with pull_down rate softplus(VDD - threshold), both per farad of gate.
+    The model's 1 nS gate leak is left out, far below either.
     """
     gate = np.zeros(supply.shape[0])
     out = np.zeros(supply.shape)
@@ -127,8 +127,8 @@ def clamp_gate(step, supply, stage, couple, trip, offset, trip_width, rate, pull
         rail = supply[:, k - 1]
         on = special.expit((stage[:, k - 1] - trip * rail - offset) / trip_width)
         top = 0.5 * (rail + gate + np.sqrt((rail - gate) ** 2 + 1e-4))
-        up = on * supply_conductance(top, rate, 0.0, width)
-        down = (1.0 - on) * pull_down * supply_conductance(rail, rate, 0.0, width)
+        up = on * supply_conductance(top, rate, threshold, width)
+        down = (1.0 - on) * pull_down * supply_conductance(rail, rate, threshold, width)
         gate = gate + couple * (supply[:, k] - rail)
         target = up * supply[:, k] / (up + down)
         gate = target + (gate - target) * np.exp(-(up + down) * step)
@@ -156,15 +156,15 @@ def fit_first_stage(step, supply, stage, couple, width=0.15):
     return {"rate": 10.0 ** found[0], "offset": found[1]}
 
 
-def fit_clamp_gate(step, supply, stage, gate, couple, width=0.15):
+def fit_clamp_gate(step, supply, stage, gate, couple, threshold, width=0.15):
     """Trip point and driver of clamp_gate() from gate waveforms, per volt of
-    each run's top supply."""
+    each run's top supply, with the driver's THRESHOLD given."""
     supply, gate, scale = _waveforms(step, supply, gate)
     stage, _ = _checked(stage, gate)
 
     def residual(x):
         model = clamp_gate(step, supply, stage, couple, x[0], x[1], 10.0 ** x[2],
-                           10.0 ** x[3], x[4], width)
+                           10.0 ** x[3], threshold, x[4], width)
         return ((model - gate) / scale)[:, ::4].ravel()
 
     found = _least_squares(residual, [0.5, 0.4, -1.2, 9.0, 0.25],

@@ -550,13 +550,13 @@ def power_waveforms(data):
     return step, {key: np.array(rows) for key, rows in columns.items()}
 
 
-def fit_clamp_dynamics(data):
+def fit_clamp_dynamics(data, vdrive):
     """Rail capacitance, and the driver chain waking up on an unpowered rail.
 
     The coupled shares of a VDD edge on the gate and on drive1 come from the
     unpowered .ac run. The first stage is fitted to drive1, then the trip
     point and the gate driver to the gate, both on supply steps and ramps from
-    0 V, with the detector fired throughout.
+    0 V, with the detector fired throughout. The driver's threshold is VDRIVE.
     """
     run = data["clamp_rail"]
     rail = capacitance(run["imag(rail_current)"][0], RAIL_FREQ)
@@ -572,10 +572,10 @@ def fit_clamp_dynamics(data):
     stage_model = fit.first_stage(step, waves["supply"], couple_stage, stage["rate"],
                                   stage["offset"], width)
     driver = fit.fit_clamp_gate(step, waves["supply"], stage_model, waves["gate"],
-                                couple_gate, width)
+                                couple_gate, vdrive, width)
     gate_model = fit.clamp_gate(step, waves["supply"], stage_model, couple_gate,
                                 driver["trip"], driver["offset"], driver["trip_width"],
-                                driver["rate"], driver["pull_down"], width)
+                                driver["rate"], vdrive, driver["pull_down"], width)
     scale = np.max(waves["supply"], axis=1, keepdims=True)
 
     # The coupling capacitors of the gate and drive1 already carry part of the
@@ -590,7 +590,8 @@ def fit_clamp_dynamics(data):
             "kstage": stage["rate"] * cstage, "vstage": stage["offset"],
             "trip_stage": driver["trip"], "vtrip_stage": driver["offset"],
             "stage_width": driver["trip_width"], "kdrive": driver["rate"] * cgate,
-            "pull_down": driver["pull_down"], "couple_gate": couple_gate,
+            "vdrive": vdrive, "pull_down": driver["pull_down"],
+            "couple_gate": couple_gate,
             "stage_rms_pct": fit.rms_pct(stage_model, waves["stage"], scale),
             "gate_rms_pct": fit.rms_pct(gate_model, waves["gate"], scale)}
 
@@ -705,7 +706,10 @@ def characterise(corner):
     clamp_data = clamp_runs(corner)
     pad = fit_pad(pad_data, ut)
     clamp = dict(CLAMP_DEFAULTS, **fit_clamp(clamp_data, ut))
-    dynamics = fit_clamp_dynamics(clamp_data)
+    # The gate runs cannot set the driver's threshold, which a free fit drives
+    # to its bound, so the driver takes the clamp's. It then has no conductance
+    # at zero supply, where the rail capacitance of the model is measured.
+    dynamics = fit_clamp_dynamics(clamp_data, clamp["vt_c"])
     clamp_fit = {key: dynamics.pop(key) for key in ("stage_rms_pct", "gate_rms_pct")}
     clamp.update(dynamics)
     buffer_runs = fit_buffer.measure_transistor(corner)

@@ -110,8 +110,8 @@ def test_first_stage_couples_an_unpowered_edge():
 def test_clamp_gate_known_answer():
     step, supply = ramps()
     stage = fit.first_stage(step, supply, 0.25, 8e8, 0.5)
-    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.1)
-    found = fit.fit_clamp_gate(step, supply, stage, gate, 0.22)
+    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.7, 0.1)
+    found = fit.fit_clamp_gate(step, supply, stage, gate, 0.22, 0.7)
     assert found["trip"] == pytest.approx(0.5, abs=0.02)
     assert found["offset"] == pytest.approx(0.35, abs=0.03)
     assert found["rate"] == pytest.approx(1.2e9, rel=0.05)
@@ -126,7 +126,7 @@ def test_rms_pct_of_a_constant_offset():
 def test_clamp_gate_stalls_until_the_stage_trips():
     step, supply = ramps()
     stage = np.zeros(supply.shape)
-    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.1)
+    gate = fit.clamp_gate(step, supply, stage, 0.22, 0.5, 0.35, 0.02, 1.2e9, 0.7, 0.1)
     assert np.all(gate < 0.22 * supply + 1e-9)
 
 
