@@ -762,7 +762,7 @@ def main(argv=None):
         # The negative zap is printed beside it and judges nothing. There XMn
         # conducts in reverse with its drain 2 to 2.7 V below the bulk, where
         # the model's linear body effect makes it too strong and PROT reads
-        # about 10 % low.
+        # 1.5 to 3.7 % low.
         model_negative, transistor_negative = zap_pair(corner, osdi, cards_file, -2.0)
         prot_negative_error = fit.error_pct(prot_peak(model_negative),
                                             prot_peak(transistor_negative))
