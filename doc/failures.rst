@@ -468,3 +468,30 @@ bench (``signoff sim signoff/nampadbuffer.toml model``) at tt_3v30_27c.
        begins to fall at 300 ns, and the short detector had let the clamp go
        before then.
      - The release is the gate's last fall while the rail is above 0.3 V.
+   * - on the extracted pads the model's peak VDD-VSS read 14 to 20 % from
+       the transistors' (row model_hbm, at most 10 %)
+     - The coupled gates of the model's pad devices lacked the charge of the
+       inverted channel, which the drawn devices' copies carry.
+     - Attempt 2: an inversion capacitance on each coupled gate, fitted from
+       a coupling run with the channel on, gave 9.0 % (tt), 6.3 % (ss) and
+       10.6 % (ff). With the charged HBM tester ff read 11.4 %.
+   * - the model's clamp was held on from the first picosecond of a zap, and
+       its peak VDD-VSS read 7 to 11 % low
+     - The hold condition, the hold node above VDD less vhold, is true with
+       everything at 0 V, so the model's clamp skipped the driver chain's
+       power-up.
+     - Attempt 3: the first stage (drive1) wakes up with the shares of a VDD
+       edge coupled onto it and onto the clamp gate, fitted to supply steps
+       and ramps at the rate of a zap, and the hold switches at a share of
+       VDD (0.41 to 0.45, the powered release reads 0.40 to 0.47). model_hbm
+       reads 1.0 % (tt), 1.9 % (ss) and 2.9 % (ff).
+   * - the model's clamp let go about 0.7 us early in the zap's tail
+     - A first cut also required the hold node above the clamp's threshold,
+       and the hold node falls below 0.73 V at 1.1 us while the transistors'
+       gate follows VDD to about 2 us.
+     - The share of VDD alone sets the hold's switch point.
+   * - the pads' rail fill fell from 10.96 to 9.26 pF
+     - With no threshold the model's gate driver conducted 1.6 mS at zero
+       supply, so the 10 MHz run at 0 V saw the clamp gate tied to VDD.
+     - The driver's threshold is the clamp's fitted vt_c. A free fit of it
+       ran to its bound.
