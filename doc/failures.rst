@@ -392,7 +392,8 @@ and the pad cell with layout/esd_pad.py, and signing them off with
 ========
 
 The notes below were met while fitting model/nampadbuffer.va with the model
-bench (``signoff sim signoff/nampadbuffer.toml model``) at tt_3v30_27c.
+bench (``signoff sim signoff/nampadbuffer.toml model``), at tt_3v30_27c and,
+for the later notes, at the three sign-off corners on the extracted pads.
 
 .. list-table:: Model failures
    :header-rows: 1
