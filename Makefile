@@ -174,10 +174,12 @@ rc: $(GDS) $(PAD_GDS)
 	$(PYTHON) layout/merge.py $(BUILD)/rc/extracted/esd_pad.spice --out build/rc/esd_pad_merged.spice \
 	  $(PAD_MERGE) || exit 1; \
 	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/rail_clamp.spice --gate gate || status=1; \
-	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_n || status=1; \
-	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_p || status=1; \
-	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_n --port PROT || status=1; \
-	$(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_p --port PROT || status=1; \
+	for port in VSS PROT; do \
+	  $(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_n --port $$port || status=1; \
+	done; \
+	for port in VDD PROT; do \
+	  $(PYTHON) -m nampad.ports $(BUILD)/rc/extracted/esd_pad.spice --gate gate_p --port $$port || status=1; \
+	done; \
 	$(SIM) $(RC) hbm --corner $(RC_CORNERS) --at kv=$(RC_KV) --at pad=$(RC_PAD) --at to_vdd=$(RC_RETURN) \
 	  --at to_pad=0 --at temp=85 -j $(JOBS) --out $(BUILD)/rc/hbm || status=1; \
 	$(SIM) $(RC) hbm --corner $(RC_CORNERS) --at kv=$(RC_KV) --at pad=$(RC_PAD) --at to_vdd=0 \
