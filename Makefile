@@ -126,21 +126,29 @@ edge: $(DRAWN)
 
 # one 2 kV zap at tt on the drawn blocks extracted and on their schematics,
 # alternated TIMING_RUNS times on one core each
+# A call of signoff sim extracts each drawn cell and matches it by LVS before
+# it simulates, whatever the number of zaps, so the analysis time that ngspice
+# prints is timed beside the whole call.
 TIMING_RUNS ?= 3
 
 timing: $(DRAWN)
 	@mkdir -p $(BUILD)/timing; rm -f $(BUILD)/timing/times; \
 	for run in $$(seq $(TIMING_RUNS)); do \
 	  for netlist in extracted schematic; do \
-	    start=$$(date +%s.%N); \
+	    rm -rf $(BUILD)/timing/$$netlist; start=$$(date +%s.%N); \
 	    $(SIM) $(CONFIG) hbm --corner tt_3v30_27c --at kv=2 --at pad=1 --at to_vdd=0 --at to_pad=0 --at temp=27 \
 	      $$([ $$netlist = schematic ] && echo --schematic) -j 1 --out $(BUILD)/timing/$$netlist \
 	      > $(BUILD)/timing/$$netlist.log 2>&1 || { echo "timing: $$netlist run failed"; exit 1; }; \
-	    echo "$$netlist $$start $$(date +%s.%N)" >> $(BUILD)/timing/times; \
+	    end=$$(date +%s.%N); \
+	    analysis=$$(grep -h "Total analysis time" $(BUILD)/timing/$$netlist/spec/hbm/*/run.log | awk '{ print $$NF }'); \
+	    [ -n "$$analysis" ] || { echo "timing: no analysis time in the $$netlist run"; exit 1; }; \
+	    echo "$$netlist $$start $$end $$analysis" >> $(BUILD)/timing/times; \
 	  done; \
 	done; \
-	awk '{ took = $$3 - $$2; sum[$$1] += took; printf "timing: one 2 kV zap, %s, %.2f s\n", $$1, took } \
-	  END { printf "timing: extracted against schematic, %.2f times\n", sum["extracted"] / sum["schematic"] }' \
+	awk '{ took = $$3 - $$2; call[$$1] += took; zap[$$1] += $$4; \
+	       printf "timing: one 2 kV zap, %s, %.2f s a call, %.2f s of analysis\n", $$1, took, $$4 } \
+	  END { printf "timing: extracted against schematic, %.2f times a call, %.2f times the analysis\n", \
+	        call["extracted"] / call["schematic"], zap["extracted"] / zap["schematic"] }' \
 	  $(BUILD)/timing/times
 
 # ------------------------------------------------------------------------------

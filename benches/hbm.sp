@@ -60,6 +60,9 @@ if time[length(time) - 1] < 3.999u
   quit 1
 end
 
+* analysis time, read by make timing
+rusage time
+
 * supply, gate and pad peaks
 let vddvss = vecmax(abs(v(VDD) - v(VSS)))
 let vddvss_pad = vecmax(abs(v(xdut.vdd_pad) - v(xdut.vss_pad)))

@@ -304,6 +304,19 @@ given a wrong figure without an error.
      - The charged tester takes 12 minutes. make rc runs INP only, because
        both pads are the one drawn cell with equal top-level estimates.
 
+   * - make timing read one zap on the extracted clamp and pads at 4.3
+       times the same zap on their schematics
+     - signoff sim extracts every drawn cell with Magic and matches it by LVS
+       in each call, 13 s for the pad cell, before any zap runs. The
+       analysis itself took 4.48 s against 4.35 s.
+     - hbm.sp prints ngspice's analysis time, and make timing gives it beside
+       the whole call.
+
+   * - make rc failed on the pad's port resistances
+     - nampad/ports.py was asked for VDD and VSS on each pad device group,
+       and the GCNMOS has no terminal on VDD nor the GCPMOS on VSS.
+     - Each group is asked for its own supply and for PROT.
+
 4. Layout
 =========
 
