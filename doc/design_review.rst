@@ -543,3 +543,116 @@ as one finger with m copies whose as, ad, ps and pd are the group's averages,
 so that m times each equals the sum. A single device with the summed width
 and finger count read the 2 kV peak VDD-VSS 13 mV low, because the kit gives
 each instance one fixed gate resistance (design notes, section 4).
+
+9. Review of the mended clamp port and the drawn pads
+=====================================================
+
+The review of the mended clamp port and the smaller pads (findings D8 to D12)
+and the review of the plan for the drawn pads (findings P6, P7, P9 and P16)
+concern the input pad cell, now drawn by layout/esd_pad.py. D9 and D13 and
+the other findings of the plan's review concern later work and are not
+covered here. The table below gives each finding covered now, with its fix
+and the run or check that covers it. Sign-off figures come from the CI run
+that the README names, with the rail clamp and the pads extracted
+(capacitance only); crossing figures from ``make crossings`` and R+C figures
+from ``make rc``, both on 2026-12-25 on the same layout.
+
+.. list-table:: Review of the mended clamp port and the drawn pads
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D8
+     - The top level's pnpMPA took the GCPMOS drain's own area and perimeter
+       as its emitter while the MOS model carried the same p+ to n-well
+       junction: INP read 18.26 pF instead of 16.58 pF at ss, and the
+       junction's current was doubled.
+     - moderate
+     - The PNP stands for the whole junction, because it alone holds the
+       collector path into the substrate. XMp's drain carries none (ad=0,
+       pd=0, stated in cells/esd_pad.spice), and layout/merge.py zeroes the
+       extracted GCPMOS drain on PROT (--drop-junction sg13_hv_pmos:PROT).
+       The PNP's emitter (1140 um2, 6228 um) equals the drain that Magic
+       extracts. The wiring was budgeted at 2.2 pF before drawing.
+     - The input bench prints the capacitance with and without the PNP's
+       emitter capacitance: 17.33 and 15.76 pF (tt), 18.47 and 16.80 pF
+       (ss), 16.22 and 14.74 pF (ff), worst over pad levels and
+       temperatures; the cell's wiring adds 1.71 pF (datasheet, section 5).
+       Every HBM row was rerun at the three corners (CI run) and at the
+       crossings, all 2 kV rows met.
+   * - D10
+     - make rc left out ss devices with fast passives at 85 C, where -2 kV
+       into INP returned through VDD gave 4.93 V of Vds against the 4.74 V
+       quoted.
+     - moderate
+     - ss_bcs_3v00_85c is a corner of rc/rc.toml, and the clamp and the
+       pads are both extracted with wiring resistance. A first R+C run of
+       the drawn pad gave 5.45 V on that zap, because PROT lay 0.35 Ohm from
+       the pad's drains; every drain now stacks up to a TopMetal1 row strap
+       and the spine is 15.4 um wide (0.07 Ohm).
+     - make rc, 18 zaps: worst Vds 5.07 V at that corner and zap, V(PROT)
+       4.38 V, VDD-VSS 3.53 V, pad to pad Vds 4.36 V, Rs 78.6 K, no
+       re-trigger; every 2 kV row met.
+   * - D11
+     - 1 ns edges from 50 Ohm at ff, 3.6 V, 85 C turned the GCNMOS on to
+       35.5 mA and the GCPMOS to 9.0 mA in normal operation, and the
+       datasheet did not say so.
+     - minor
+     - The edge bench (benches/edge.sp) with the project row
+       edge_device_current at 40 mA, and the behaviour stated in the
+       datasheet, section 5.2.
+     - CI run: 32.0 mA (ff, GCPMOS, VDD to 0); crossings: 34.2 mA at ff
+       devices with slow passives, 3.6 V, 85 C; outputs recover in 1.5 to
+       2.2 us.
+   * - D12
+     - -4 kV into INP returned through VDD put 6.39 V across the GCPMOS and
+       319 K of Rs heating at ss, 85 C, and no row ran it.
+     - moderate (4 kV is not claimed)
+     - Stretch rows hbm_vdd_vds_4kv and hbm_vdd_rs_rise_4kv, printed at
+       every corner and crossing; the datasheet quotes the worst figure.
+     - CI run: 6.22 V and 320 K (ss, 85 C), both missed; crossings: 6.46 V
+       at ss devices with fast passives, 85 C; one R+C run at that corner:
+       7.01 V.
+   * - P6
+     - A capacitance row set at the schematic's figure would fail with the
+       wiring of the drawn pad added.
+     - moderate
+     - The row pad_capacitance comes with the drawn pad, at its extracted
+       figure (at most 18.5 pF, goal 20 pF).
+     - CI run and crossings: 18.47 pF at ss with slow passives, 85 C, pad at
+       1.15 V.
+   * - P7
+     - An opened guard ring is caught by no check, because LVS takes taps as
+       wires, LU.b is a distance rule and a capacitance-only extraction has
+       no substrate.
+     - moderate
+     - A ring rule in the own check (layout/rules.py --rings) fails a MOS
+       active outside a closed ring of its own tie.
+     - signoff/esd_pad.toml: the planted fault
+       tests/faults/open_nmos_ring.patch is caught with "ring rule
+       violation"; the drawn cell has 0 of 14 actives outside their rings.
+   * - P9
+     - hbm.sp read the Rs heating from the thermal node of the schematic's
+       XRs, which an extracted resistor lacks, so every zap would error or a
+       renamed probe read 0 K.
+     - serious
+     - layout/merge.py gives the resistor between PAD and PROT the name XRs
+       and its self-heating (--heat XRs:PAD:PROT), and fails where it finds
+       none; hbm.sp fails a zap whose Rs heating reads under 1 mK. The R+C
+       extraction keeps eight segments apart, each heated, and XRs is read.
+     - The same zap (ss, +2 kV, 85 C) on the extracted pad and with
+       --schematic: 76.131 K both. R+C: 78.6 K on one segment, 3 % above.
+   * - P16
+     - Dropping the top level's route estimates with the pad's own wire loads
+       would read the drawn pad low, and the worst crossing is not a
+       sign-off corner.
+     - moderate
+     - The top level keeps its estimates of the routes outside the pad cells
+       (0.3 pF at INP, 0.2 pF at PROT), and make crossings runs the input
+       bench.
+     - crossings: worst 18.47 pF, the same figure as the ss sign-off corner
+       at 85 C, because the input bench sets its own temperatures.
