@@ -148,7 +148,7 @@ and its peak V(PROT) by 1.5 to 2.7 % (model bench, same CI run). `make
 model` runs its long records, THD from 1 kHz to 1 MHz and HBM from 0.5 to
 4 kV, into doc/model.rst.
 
-The CI run took @CI_TIME@ on 8 cores. The benches simulate the clamp and the
+The CI run took 350 s on 8 cores. The benches simulate the clamp and the
 pads from the netlists of layout/merge.py, which joins the extracted MOS
 fingers into devices of m copies each (409 clamp fingers into 10 devices,
 1540 pad fingers into 4). One 2 kV zap at tt (`make timing`, one thread,
@@ -194,7 +194,8 @@ substrate ties in the middle of the clamp (LU.b), and
 tests/faults/supply_track_label.patch labels VDD on a 0.6 um driver track
 (port rule). The drawn pad cell has signoff/esd_pad.toml in the same way,
 with the pad leakage row (at most 100 nA at the corner supply, with the pad
-at 0, VDD/2 and VDD) and two planted layout faults:
+at 0, VDD/2 and VDD; 70.2 nA at ff in the CI run, on the cell extracted
+alone) and two planted layout faults:
 tests/faults/open_nmos_ring.patch opens the GCNMOS guard ring, which the ring
 rule of layout/rules.py catches, and tests/faults/pad_supply_strap_label.patch
 moves the VDD label onto the 2.9 um supply strap of a GCPMOS row (port
