@@ -260,7 +260,7 @@ rows) and its gate clamp stand in one closed p+ guard ring, and the GCPMOS
 that a double ring 3 um apart lies between the two devices. Rs is eight rppd
 segments of 75 um by 5.5 um below the rings, and the coupling capacitors and
 gate resistors lie above them. Every drain stacks up to a TopMetal1 row
-strap, and the straps meet a 15.4 um TopMetal1 PROT spine between the rings.
+strap, and the straps meet a 23.1 um TopMetal1 PROT spine between the rings.
 VDD and VSS are 17.2 um Metal2 buses on the cell's two sides and are labelled
 there only. PAD is a TopMetal1 bus along the lower edge, where the chip's
 bond pad connects. The own check (layout/rules.py --rings) fails a MOS active

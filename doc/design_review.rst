@@ -593,7 +593,7 @@ from ``make rc``, both on 2026-12-25 on the same layout.
        pads are both extracted with wiring resistance. A first R+C run of
        the drawn pad gave 5.45 V on that zap, because PROT lay 0.35 Ohm from
        the pad's drains; every drain now stacks up to a TopMetal1 row strap
-       and the spine is 15.4 um wide (0.07 Ohm).
+       and the spine is 23.1 um wide (0.07 Ohm).
      - make rc, 18 zaps: worst Vds 5.07 V at that corner and zap, V(PROT)
        4.38 V, VDD-VSS 3.53 V, pad to pad Vds 4.36 V, Rs 78.6 K, no
        re-trigger; every 2 kV row met.

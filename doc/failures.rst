@@ -386,7 +386,7 @@ and the pad cell with layout/esd_pad.py, and signing them off with
        drains. The capacitance-only extraction, which merges each net, read
        4.61 V.
      - Every drain stacks up to a TopMetal1 row strap, with no Metal3 strap
-       over the gates, and the spine is four times its melt width (15.4 um):
+       over the gates, and the spine is six times its melt width (23.1 um):
        0.07 Ohm, and 5.07 V on the same zap. The pad's capacitance rose by
        40 fF.
    * - a planted layout fault of the pad cell failed to build in the

@@ -122,7 +122,7 @@ RS_STRIP     = width("TopMetal1", 2 / (RS_COLUMNS * RS_ROWS), RULE["TM1_a"])
 # PROT's drop sits inside the measured GCPMOS Vds on a zap returned through
 # VDD. A Metal3 row strap gave 0.35 Ohm from the port to the joined drains, so
 # every drain stacks up to a TopMetal1 row strap instead, which also keeps the
-# strap's capacitance off the gates and sources below, and the spine is four
+# strap's capacitance off the gates and sources below, and the spine is six
 # times its melt width.
 PROT_STRAP   = max(width("TopMetal1", 1 / MAIN_ROWS), 2.9)    # two TopVia1 over each drain
 PROT_SPINE   = 6 * width("TopMetal1")
