@@ -47,7 +47,9 @@ the pins below.
      - to the ADC, 5 pF each, common mode VDD/2
    * - G4
      - input
-     - static range pin, high selects gain 4
+     - static range pin, a VDD-level logic input driven on-chip: VDD
+       selects gain 4 and VSS gain 1. A high from 1.2 V core logic selects
+       gain 1.
    * - VDD, VSS
      - supply
      - 3.0 to 3.6 V
@@ -229,7 +231,7 @@ floating).
      - 0.0145 uA (ff)
      - at most 2 uA
    * - Peak clamp current
-     - 10 us VDD ramp
+     - 10 us linear VDD ramp from 0 V
      - 8.5 uA (ss)
      - at most 5 mA
    * - Peak clamp gate
@@ -504,7 +506,9 @@ the floating rail at microamperes and never fires again.
 
 On a powered rail the hold node sits a threshold or more below VDD, so the
 NOR acts as an inverter and the clamp cannot latch. A clamp fired by a supply
-switched on in 1 ns lets go within 0.4 to 0.7 us by itself.
+switched on in 1 ns lets go within 0.4 to 0.7 us by itself when the supply
+has no series inductance. Behind the inductance of a bond wire its release
+kicks VDD far above the supply and fires the clamp again.
 
 The drawn clamp measures 167 um by 231 um. The VDD and VSS buses are two
 17.5 um Metal2 strips each, sized for 2.7 A for 150 ns, and every part of the
@@ -540,9 +544,11 @@ terminal farthest from the port.
 
 The IP is rated at 2 kV human-body model on an unpowered chip, into either
 pad at either polarity, returned through VSS, through VDD or through the
-other pad with both rails floating. Every 2 kV row of section 4 is met at the
-three sign-off corners at -40 and 85 C, and at the crossed corners of
-doc/crossings.rst.
+other pad with both rails floating. This holds for the tester of section 4
+(7.5 uH). A tester whose edge lies at the fast end of the standard's 2 to
+10 ns range drives V(PROT) above its 4.5 V budget. Every 2 kV row of
+section 4 is met at the three sign-off corners at -40 and 85 C, and at the
+crossed corners of doc/crossings.rst.
 
 The worst 2 kV zaps also run on the rail clamp and the pad cells extracted
 with their wiring resistance (``make rc`` on 2026-12-25, rc/rc.toml outside
@@ -855,8 +861,11 @@ layout/esd_pad.py (the pad cell's picture is in section 5).
 ===============
 
 - A supply switched on in 1 to 7 us fires the clamp, which then draws up to
-  1.2 A for about 0.85 us (1 us ramp) or 45 mA (7 us ramp) before it lets go.
-  Ramps of 10 us or slower draw microamperes.
+  1.2 A for about 0.85 us (1 us ramp) or 45 mA (7 us ramp) from a supply
+  behind 1 Ohm, and more from a stiffer supply, before it lets go. Linear
+  ramps from 0 V to VDD of 10 us or slower draw microamperes. A supply that
+  rises faster at any point, such as an RC-shaped rise with 10 us from 10 to
+  90 %, fires the clamp.
 - The gate clamps hold the coupled gates at their rails during a zap, so the
   pad devices see up to 3.28 V from gate to source at 2 kV and 4.08 V at
   4 kV, on the -4 kV zap returned through VDD (CI run). hbm prints this

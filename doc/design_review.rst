@@ -448,7 +448,7 @@ including 30 mismatch samples at 2 kV. Not reached: supplies with 5 to 20 nH
 of series inductance and ten of 38 -4 kV zaps returned through VDD, which
 stopped with "timestep too small"; of those that finished, the worst peak Vds
 was 6.93 V. Hot-plug ramps of 1 to 7 us draw up to 1.2 A for 0.85 us, as the
-landed clamp did.
+landed clamp did behind 1 Ohm (datasheet, section 11).
 
 8. Review of the signed-off design
 ==================================
@@ -656,3 +656,9 @@ from ``make rc``, both on 2026-12-25 on the same layout.
        bench.
      - crossings: worst 18.47 pF, the same figure as the ss sign-off corner
        at 85 C, because the input bench sets its own temperatures.
+   * - DS
+     - The datasheet gave the HBM rating, hot-plug current, powered release,
+       10 us ramp and G4 without the conditions they hold under.
+     - minor
+     - Conditions stated in the datasheet and README.
+     - Documents only; no run.

@@ -41,7 +41,7 @@ The top level is `nampadbuffer` in cells/nampadbuffer.spice.
 |---|---|---|
 | INP, INN | input | pads, 1.65 V common mode, 2 Vpp differential full scale in gain 1 |
 | OUTP, OUTN | output | to the ADC, 5 pF each, common mode VDD/2 |
-| G4 | input | static range pin, high selects gain 4 |
+| G4 | input | static range pin, a VDD-level logic input driven on-chip: VDD selects gain 4 and VSS gain 1. A high from 1.2 V core logic selects gain 1. |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 ## 3. Results
@@ -64,7 +64,7 @@ transistors.
 | hbm_gate: buffer gate to VSS, 2 kV | at most 5.0 V | 1.92 V | ss, +2 kV, -40 C | met, extracted clamp and pads |
 | hbm_vddvss_4kv (stretch) | at most 5.5 V | 3.87 V | ss, +4 kV, 85 C | met, extracted clamp and pads |
 | clamp_leakage | at most 2 uA | 0.0145 uA | ff | met, extracted clamp |
-| ramp_current: 10 us VDD ramp | at most 5 mA | 0.0085 mA | ss | met, extracted clamp |
+| ramp_current: 10 us linear VDD ramp from 0 V | at most 5 mA | 0.0085 mA | ss | met, extracted clamp |
 | function_typical: gain error | at most 10 % | 0.89 % | tt | met |
 | function: gain error | at most 10 % | 0.99 % | ff | met |
 | thd_gain1 | at most -70 dBc | -113.8 dBc | ff | met |
@@ -107,7 +107,8 @@ go with at most 0.42 mA of zap current left. Pad to pad the peak between the
 two PROT nodes is 5.32 V and the OTA input gate oxide sees 1.34 V. At 4 kV,
 V(PROT) misses the plan's 5.0 V budget on the positive zap, and a zap
 returned through VDD drives the GCPMOS above BVDSS, so 4 kV is not claimed.
-The HBM rating covers the unpowered chip only.
+The HBM rating covers the unpowered chip only, and the tester's edge as the
+datasheet, section 8, bounds it.
 
 Every row is also met at the 16 crossed corners of crossings/crossings.toml
 except the three 4 kV stretch rows above (5.72 V, 6.46 V and 320 K),
