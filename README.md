@@ -107,8 +107,8 @@ go with at most 0.42 mA of zap current left. Pad to pad the peak between the
 two PROT nodes is 5.32 V and the OTA input gate oxide sees 1.34 V. At 4 kV,
 V(PROT) misses the plan's 5.0 V budget on the positive zap, and a zap
 returned through VDD drives the GCPMOS above BVDSS, so 4 kV is not claimed.
-The HBM rating covers the unpowered chip only, and the tester's edge as the
-datasheet, section 8, bounds it.
+The HBM rating covers the unpowered chip and the tester of the datasheet,
+section 8, only.
 
 Every row is also met at the 16 crossed corners of crossings/crossings.toml
 except the three 4 kV stretch rows above (5.72 V, 6.46 V and 320 K),
